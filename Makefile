@@ -1,7 +1,7 @@
 # fallow-mixer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim op layout pex test tools-test signoff pending clean
+.PHONY: all sim op layout pex model test tools-test signoff pending clean
 
 # a Python with the klayout module
 KLAYOUT_PYTHON ?= python3
@@ -28,6 +28,11 @@ pex: layout
 	signoff extract -D folded= signoff/fm_core.toml fm_core
 	python3 tools/fold.py build/extracted/fm_core.spice build/pex/fm_core.spice --schematic cells/fm_core.spice --cell fm_core
 
+# the mixer model for ngspice's OSDI loader
+model:
+	mkdir -p build/model
+	openvaf model/fallow_mixer.va -o build/model/fallow_mixer.osdi
+
 # picture of the drawn core for the docs (doc/fm_core_layout.png)
 .PHONY: picture
 picture: layout
@@ -40,7 +45,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending pex
+signoff: pending pex model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -68,6 +73,31 @@ offset:
 	signoff sim signoff/fallow_mixer.toml offset_draws --corner tt --samples 30 --schematic -j $(JOBS) --out build/offset/draws
 	python3 tools/offset_breakdown.py --corner tt,ss,ff --lo-amp build/offset/lo_amp_offset
 	python3 tools/offset_breakdown.py --corner tt --sens build/offset/sens --draws build/offset/draws
+
+# records too long for CI, JOBS runs at a time (default 2): the model's curves at every corner with
+# transistor points at tt, and a transistor two-tone run (writes doc/records.rst, failures too)
+RECORD_CORNERS := tt,ss,ff,ss_hot,ff_hot_reshigh
+.PHONY: records
+records: pex model
+	@status=0; \
+	signoff sim signoff/fallow_mixer.toml records --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/model || status=1; \
+	signoff sim signoff/fallow_mixer.toml two_tone --corner tt --out build/records/two_tone || status=1; \
+	python3 tools/records.py --collect build/records/model/spec/records \
+		--two-tone build/records/two_tone/spec/two_tone/tt || status=1; \
+	exit $$status
+
+# datasheet plots (doc/*.png) from the records and a sign-off run, outside CI, in a venv with matplotlib
+PLOT_VENV := build/plot-venv
+
+$(PLOT_VENV)/installed:
+	/usr/bin/python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet numpy matplotlib
+	touch $@
+
+.PHONY: plots
+plots: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python tools/plots.py --records build/records/model/spec/records \
+		--run build/signoff/fallow_mixer/spec --out doc
 
 clean:
 	rm -rf build

@@ -357,3 +357,39 @@ and high resistors make that slower. The replica now runs at 20 uA through 21 ko
 as two 2 um fingers so that its current stays in ratio, and vcm_lo moves by under 20 mV at any
 corner (op, schematic). That crossing is now a corner of the sign-off, where it reads 1.09 us (CI's
 ``signoff run signoff/fallow_mixer.toml``, extracted core).
+
+Model
+-----
+
+The model (``model/fallow_mixer.va``) is fitted at each corner by the model bench
+(``tools/model_bench.py``) from runs of the extracted core. One run of fm_top with the LO on and no
+RF gives the operating point, the LO amplitudes at the stage input and at the quad gates, and, from
+an AC run at rest, the RF coupling. Then the extracted core runs alone with its ports held at that
+operating point, so that the IF ports' sources read the quad's current. A DC sweep of one gate with
+the quad steered gives the transconductor's gm, g2 and g3 and the quad pair's current against its
+source. Small-signal runs at 2.4 GHz at 32 gate steps give the share of RF current that reaches the
+quad against the quad current, and at 41 static LO steps over the LO's swing give the share that
+the commutation sees over an LO cycle. A DC sweep of the LO steering gives the LO stage's limiter
+and the quad's switching voltage. The IF load, its pole and the follower come from a run of the
+leaves (fm_ifload, fm_cmfb's sense resistors and fm_ifbuf), and the loop's crossover from the stab
+bench. At tt the fit reads gm 12.1 mS, a share of 0.553 over the LO cycle at 0.163 mA of quad
+current, 158 fF at the drain node, and a 4.84 MHz loop.
+
+The first model carried the share as a constant and the quad current as a softplus floor on the
+RF current. At tt it agreed with the transistors on gain within 0.2 dB, but gave an IIP3 of
++2.6 dBm, where a transistor two-tone run (``make records``, extracted core, tt) reads -12.6 dBm.
+The share is not a constant. Small-signal runs of the core read 0.13 at 23 uA of quad current, 0.53
+at 191 uA and 0.78 at 746 uA, because the quad's admittance competes with about 0.19 pF and 0.4 mS at
+the transconductor drain, and the drain node's voltage swing then bends the quad's current. The
+model now carries that node on each side (the quad pair's current against its source, with the
+output conductance and capacitance there), so the share and the floor follow from it. That model
+read -9.2 dBm, and it compressed by only 0.7 dB up to -10 dBm of RF, against 1.6 dB at -20 dBm and
+5.8 dB at -14 dBm in transistor runs. The missing part was the common-mode loop. Even-order terms
+raise both sides' mean quad current with the RF, and the loop pulls it back. With two tones 1 MHz
+apart the loop follows their beat, which modulates the gain and makes third-order products. With
+the loop in the model as an integrator at the stab bench's crossover, the model reads -13.5 dBm
+at tt and the gain at -20 dBm is 13.9 dB against the transistors' 14.4 dB (``make records``).
+
+The intercept is set by that loop. A model run at tt with loop_bw set to 100 kHz reads about -10
+dBm, but the loop must settle in well under 2 us for the wake-up row, so the stretch row iip3 stays
+unmet at this quad current.

@@ -160,6 +160,17 @@ def wake(folder):
     print(f"wake_slowest = {WAKE_TRACES.index(slowest)}")
 
 
+def two_tone(folder):
+    start, stop = 650e-9, 1650e-9
+    for power, name in ((-30, "two_tone30.txt"), (-40, "two_tone40.txt")):
+        time, v = load(os.path.join(folder, name), ["v(ifp)", "v(ifn)"])
+        output = v["v(ifp)"] - v["v(ifn)"]
+        wanted = [tone(time, output, F_IF + offset * 1e6, start, stop)[0] for offset in (0, 1)]
+        products = [tone(time, output, F_IF + offset * 1e6, start, stop)[0] for offset in (-1, 2)]
+        print(f"iip3_{-power}dbm_dbm = {power + 10 * math.log10(min(wanted) / max(products)):.3f}")
+        print(f"im3_{-power}dbm_dbc = {20 * math.log10(max(products) / min(wanted)):.3f}")
+
+
 def cm_drift(time, common, stop):
     """IF common mode over the last 48 LO periods less that over 48 periods 100 ns earlier."""
     block = 48 / F_LO
@@ -168,7 +179,7 @@ def cm_drift(time, common, stop):
     return late - early
 
 
-BENCHES = {"conv": conv, "lo_only": lo_only, "noise": noise, "wake": wake}
+BENCHES = {"conv": conv, "lo_only": lo_only, "noise": noise, "two_tone": two_tone, "wake": wake}
 
 
 def main():
