@@ -97,7 +97,7 @@ $(PLOT_VENV)/installed:
 .PHONY: plots
 plots: $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python tools/plots.py --records build/records/model/spec/records \
-		--run build/signoff/fallow_mixer/spec --out doc
+		--run build/signoff/fallow_mixer/spec --out doc --label "signoff run --release"
 
 clean:
 	rm -rf build

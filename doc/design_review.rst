@@ -50,10 +50,12 @@ First review
      - The gain budget assumed an LO-stage gain of 3 and a 0.9 share of RF current at cs. The kit
        gives 1.2 to 2.1 and 0.56 to 0.72, so a model fitted from separate blocks would read 3 to
        5 dB high.
-     - The LO pair is W 80 um for a stage gain near 1.1 into the quad gates. The transconductor is
-       L 0.25 um. The model's fit of the share at cs from a joint run is not built yet.
-     - conv at every corner prints lo_quad_mv (331 mV at tt from 283 mV of EMF in ``signoff run``). The model bench is
-       not built yet and stands in the pending list.
+     - The LO pair is W 120 um and the transconductor L 0.25 um. The model takes the share at cs
+       from small-signal runs of the extracted core over the LO's swing, 0.553 at tt, and the LO
+       amplitude at the quad gates from a run of fm_top (design notes, "Model").
+     - conv at every corner prints lo_quad_mv. The model bench's row model_agreement reads
+       -0.18 dB at tt in ``signoff run --release signoff/fallow_mixer.toml`` (extracted core),
+       and the model is within 0.35 dB of the transistors at every corner.
    * - R5
      - high
      - With one LO stage a side, each side's crossing offset reaches the IF and does not cancel. One
@@ -68,10 +70,12 @@ First review
      - medium
      - Each side's RF current can only swing the quad current, so a side cuts off near -27 dBm, and
        a model without a floor on the quad current would print an IIP3 near -10 dBm.
-     - conv also runs at -30 dBm and prints cg_30dbm_db (15.15 dB against 15.22 dB at -40 dBm, tt, in ``signoff run``).
-       The model with the quad current as a floor is not built yet.
-     - conv at every corner for the -30 dBm gain. The model bench at -40 and -30 dBm stands in the
-       pending list.
+     - conv also runs at -30 dBm and prints cg_30dbm_db. The model carries the transconductor
+       drain node with the quad's current against it, which is zero only at cut-off, and the
+       common-mode loop. It reads IIP3 -13.5 dBm at tt against -12.6 dBm from a transistor
+       two-tone run, and the stretch row iip3 stays unmet (design notes, "Model").
+     - The model bench at -40 and -30 dBm at every corner in CI; ``make records``
+       (doc/records.rst) for the compression curve and the transistor two-tone run.
    * - R7
      - medium
      - Bias lines that set a current are amplified onto the IF common mode, so 200 ns lines with
@@ -151,9 +155,11 @@ Third review, before drawing the core
      - high
      - Once drawn, the netlist that a model bench receives holds one flat fm_core and none of its
        leaves, so a fit from the leaves would fail or fit unloaded schematics.
-     - Not fixed yet. The model and its bench come next and take the share at cs and the LO
-       amplitude from runs of the extracted fm_core within fm_top. Listed in signoff/pending.
-     - Row model_agreement, pending.
+     - The model bench takes the operating point, the LO amplitudes and the RF coupling from a run
+       of the extracted fm_core within fm_top, and the share at cs, the quad's current and the LO
+       stage from runs of the extracted core held at that operating point. Only the IF load and
+       the follower come from schematic leaves.
+     - Row model_agreement at tt on the extracted core in CI.
    * - D4
      - medium
      - One sigma of IF offset was 9.1 mV against the 7 mV budget.
@@ -166,8 +172,10 @@ Third review, before drawing the core
    * - D5
      - medium
      - A circuit fault in a drawn leaf changes only the LVS reference once fm_core is drawn.
-     - The circuit fault sits in fm_cmfb (its compensation capacitor a tenth as wide), caught by
-       the stab bench's row cm_loop_pm. The layout fault ties the cascode's n-well to cs in
+     - The circuit faults sit in fm_cmfb (its compensation capacitor a tenth as wide), caught by
+       the stab bench's row cm_loop_pm, and in fm_acin (its coupling capacitors 3.86 um square,
+       not 38.6 um), caught by conv's row function_tt, which the model bench reads as k_rf 0.089
+       and lo_quad_mv 42.6 at tt. The layout fault ties the cascode's n-well to cs in
        layout/fm_core.py and is caught by LVS.
      - The faults check of ``signoff run`` on both configurations.
 
@@ -217,3 +225,47 @@ Review of the first cut's CI run
      - The tail and transconductor replicas copy the devices above them instead of resistor drops
        (design notes, "Bias replicas ran out of range as iref rose"). The README gives 16 to 24 uA.
      - Crossings at 16 and 24 uA at tt, ss, ff and ss_hot (``make crossings``, doc/crossings.rst).
+
+Review of the model
+-------------------
+
+These came from the model's own runs against the transistors while it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - M1
+     - high
+     - A model with a constant share and a softplus floor agreed on gain at tt but read IIP3
+       +2.6 dBm against -12.6 dBm from a transistor two-tone run, because the share falls from
+       0.53 to 0.13 as the quad current falls from 191 to 23 uA.
+     - The model carries each side's transconductor drain node, with the quad's current against
+       it and the output conductance and capacitance fitted from the share at 32 quad currents.
+     - tests/test_model.py and tests/test_model_fit.py; ``make records`` (doc/records.rst).
+   * - M2
+     - high
+     - Without the common-mode loop the model expanded above -16 dBm of RF and compressed by 0.7 dB
+       at most, where the transistors lose 1.6 dB at -20 dBm.
+     - The model has an integrator for the loop at the stab bench's crossover, which holds the
+       mean quad current. The model's IIP3 moved to -13.5 dBm and its gain at -20 dBm to 0.50 dB
+       under the transistors'.
+     - ``make records``, transistor points at tt.
+   * - M3
+     - low
+     - The model reads 0.82 dB high at an LO of -20 dBm at tt, where the LO stage is nearly linear
+       and its DC limiter fit sets the gain.
+     - None. The row and the datasheet use -10 dBm, where the model is 0.18 dB low.
+     - ``make records``.
+   * - M4
+     - low
+     - The op bench's device-current probes find no devices on the extracted core, so it only
+       runs with ``--schematic``.
+     - None. ``make op`` runs it with ``--schematic``, and no row uses it.
+     - ``make op``.
+

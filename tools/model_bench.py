@@ -318,16 +318,20 @@ def bench_deck(folder, name, includes):
     return ngspice(folder, name, f"{lines[0]}\n{head}" + "\n".join(kept) + "\n")
 
 
+def gains(folder, files, start):
+    """Conversion gain in dB of each waveform file over a 100 ns window from start."""
+    found = []
+    for name in files:
+        time, v = load(os.path.join(folder, name), ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
+        if_amp, rf_amp = if_and_rf(time, v, start, start + 100e-9)
+        found.append(20 * math.log10(if_amp / rf_amp))
+    return found
+
+
 def transistor_conv(folder, includes):
-    """The conv bench's deck on the corner's netlist."""
+    """The conv bench's deck on the corner's netlist, at -40 and -30 dBm."""
     bench_deck(folder, "conv", includes)
-    names = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
-    gains = []
-    for name in ("conv.txt", "conv30.txt"):
-        time, v = load(os.path.join(folder, name), names)
-        if_amp, rf_amp = if_and_rf(time, v, 650e-9, 750e-9)
-        gains.append(20 * math.log10(if_amp / rf_amp))
-    return gains
+    return gains(folder, ["conv.txt", "conv30.txt"], 650e-9)
 
 
 def loop_crossover(folder, includes):
@@ -337,13 +341,7 @@ def loop_crossover(folder, includes):
 
 def model_conv(folder, card):
     ngspice(folder, "model_conv", deck("model_conv.sp", {"PLO": P_LO, "PARAMETERS": card}, []))
-    names = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
-    gains = []
-    for name in ("model_conv.txt", "model_conv30.txt"):
-        time, v = load(os.path.join(folder, name), names)
-        if_amp, rf_amp = if_and_rf(time, v, 200e-9, 300e-9)
-        gains.append(20 * math.log10(if_amp / rf_amp))
-    return gains
+    return gains(folder, ["model_conv.txt", "model_conv30.txt"], 200e-9)
 
 
 def model_two_tone(folder, card, tone_power=P_TONE):

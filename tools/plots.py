@@ -255,11 +255,11 @@ def plot_gain_vs_rf(records, points, out):
     save(fig, SWEEP_CAPTION, out, "gain_vs_rf.png")
 
 
-def plot_if_offset(offsets, labels, netlist, limits, out):
+def plot_if_offset(offsets, labels, source, limits, out):
     everything = np.concatenate(list(offsets.values()))
     sigma = np.std(everything, ddof=1)
     worst_value, worst_where = max(labels, key=lambda label: abs(label[0]))
-    caption = (f"IF offset of the {len(everything)} mismatch runs, {netlist} core, signoff run\n"
+    caption = (f"IF offset of the {len(everything)} mismatch runs, {source}\n"
                f"one sigma {sigma:.1f} mV over all runs, worst {worst_value:+.1f} mV ({worst_where})")
     fig, axes = figure("IF offset with LO applied, untrimmed")
 
@@ -280,8 +280,8 @@ def plot_if_offset(offsets, labels, netlist, limits, out):
     save(fig, caption, out, "if_offset.png")
 
 
-def plot_wake(time, traces, wake_us, netlist, out):
-    caption = f"wake-up {wake_us:.2f} us after pd falls, {netlist} core, signoff run, tt"
+def plot_wake(time, traces, wake_us, source, out):
+    caption = f"wake-up {wake_us:.2f} us after pd falls, tt, {source}"
     fig, axes = figure("Wake-up from power-down")
     time_us = time * 1e6
     for (name, label), colour in zip(WAKE_TRACES.items(), WAKE_TRACE_COLOURS):
@@ -301,6 +301,9 @@ def main():
     parser.add_argument("--records", default="build/records/model/spec/records")
     parser.add_argument("--run", default="build/signoff/fallow_mixer/spec")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--label", default="signoff run", help="the command that made --run")
+    parser.add_argument("--core", default="fm_core extracted",
+                        help="how the run simulated the core; signoff's netlist column names the leaves")
     arguments = parser.parse_args()
 
     # every input is read before the first file is written
@@ -324,8 +327,10 @@ def main():
         os.makedirs(arguments.out, exist_ok=True)
         plot_gain_vs_lo(lo_sweeps, lo_points, arguments.out)
         plot_gain_vs_rf(rf_sweeps, rf_points, arguments.out)
-        plot_if_offset(offsets, labels, offset_netlist, limits, arguments.out)
-        plot_wake(time, traces, wake_us, wake_netlist, arguments.out)
+        plot_if_offset(offsets, labels, f"{arguments.core}, leaves {offset_netlist}, {arguments.label}",
+                       limits, arguments.out)
+        plot_wake(time, traces, wake_us, f"{arguments.core}, leaves {wake_netlist}, {arguments.label}",
+                  arguments.out)
     except (PlotError, WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

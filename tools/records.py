@@ -3,7 +3,6 @@ corner, with transistor points at tt; and, with --collect, the table of every co
 
 import argparse
 import csv
-import math
 import os
 import sys
 
@@ -12,14 +11,12 @@ import numpy as np
 try:
     from . import model_bench as bench
     from . import model_fit as fit
-    from .figures import if_and_rf
-    from .waveform import WaveformError, load
+    from .waveform import WaveformError
 except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import model_bench as bench
     import model_fit as fit
-    from figures import if_and_rf
-    from waveform import WaveformError, load
+    from waveform import WaveformError
 
 LO_SWEEP = np.arange(-20.0, 0.1, 2.0)
 RF_SWEEP = np.arange(-50.0, -9.9, 2.0)
@@ -37,23 +34,16 @@ def watts(dbm):
     return 1e-3 * 10 ** (dbm / 10)
 
 
-def gain(time, v, start, stop):
-    if_amp, rf_amp = if_and_rf(time, v, start, stop)
-    return 20 * math.log10(if_amp / rf_amp)
-
-
 def model_gain(folder, card, prf_dbm, plo_dbm):
     values = {"PRF": watts(prf_dbm), "PLO": watts(plo_dbm), "PARAMETERS": card}
     bench.ngspice(folder, "model_gain", bench.deck("model_gain.sp", values, []))
-    time, v = load(os.path.join(folder, "model_gain.txt"), ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
-    return gain(time, v, 200e-9, 300e-9)
+    return bench.gains(folder, ["model_gain.txt"], 200e-9)[0]
 
 
 def transistor_gain(folder, includes, prf_dbm, plo_dbm):
     values = {"PRF": watts(prf_dbm), "PLO": watts(plo_dbm)}
     bench.ngspice(folder, "conv_point", bench.deck("conv_point.sp", values, includes))
-    time, v = load(os.path.join(folder, "conv_point.txt"), ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
-    return gain(time, v, 650e-9, 750e-9)
+    return bench.gains(folder, ["conv_point.txt"], 650e-9)[0]
 
 
 def compression_point(power, gains):
