@@ -4,15 +4,16 @@ fallow-mixer datasheet
 fallow-mixer is a 2.4 GHz double-balanced downconversion mixer, a hard macro for SKY130, for a
 low-power ISM receiver that power-gates its front end between packets. It takes RF at 2.400 GHz and
 an LO at 2.390 GHz, available at -10 dBm from 100 ohm, and gives a 10 MHz differential IF that drives
-2 pF on each pin. It runs from 1.7 to 1.9 V over -40 to 85 C and draws about 3.4 mA, and well under
-1 uA when powered down.
+2 pF on each pin. It runs from 1.7 to 1.9 V over -40 to 85 C and draws 3.40 mA at tt, and at most
+0.21 uA when powered down at 85 C (the release run, extracted core).
 
 The mixer is a Gilbert cell with current bleeding. Each side of the NMOS transconductor (1.0 mA a
 side) has its own class-A LO amplifier, a PMOS pair with res_high_po loads whose tail current
 returns through an lvt PMOS cascode into that side's transconductor drain. Most of the
 transconductor's current is bled this way, so the switching quad carries only 0.16 mA a side and
-the 2.18 kohm IF loads keep a high resistance. The LO stage lifts the -10 dBm LO to about 0.33 V peak
-differential at the quad gates, so the quad switches hard. The quad current is the small difference
+the 2.18 kohm IF loads keep a high resistance. The LO stage lifts the -10 dBm LO to 0.33 V peak
+differential at the quad gates at tt (the model bench's fit run in the release run, extracted core),
+so the quad switches hard. The quad current is the small difference
 of two large currents, so a common-mode loop senses the IF common mode against a replica of the
 IF load and trims the bleed. Source followers buffer the IF outputs.
 

@@ -373,23 +373,52 @@ the commutation sees over an LO cycle. A DC sweep of the LO steering gives the L
 and the quad's switching voltage. The IF load, its pole and the follower come from a run of the
 leaves (fm_ifload, fm_cmfb's sense resistors and fm_ifbuf), and the loop's crossover from the stab
 bench. At tt the fit reads gm 12.1 mS, a share of 0.553 over the LO cycle at 0.163 mA of quad
-current, 158 fF at the drain node, and a 4.84 MHz loop.
+current, 158 fF at the drain node, and a 4.84 MHz loop (model bench in ``signoff run --release
+signoff/fallow_mixer.toml``, extracted core).
+
+The model has no LO self-mixing. With the quad steered its current is 0.197 mA, and with the LO
+balanced 0.156 mA (the core run of the model bench at tt), so over an LO cycle the quad carries
+more current at the LO peaks, where the commutation weighs the RF most. The share measured over
+the LO cycle (0.553) is therefore above the share that the steered runs give at the mean quad
+current (about 0.50). The bench fits the drain node's conductance and capacitance to the steered
+runs (194 fF at tt) and then sets the capacitance that gives the LO cycle's share at the mean
+current (158 fF). The gain agrees because of this, but the capacitance stands for the LO's effect
+on the quad current as well as for the node, so it should not be read as the drawn node's
+capacitance.
 
 The first model carried the share as a constant and the quad current as a softplus floor on the
-RF current. At tt it agreed with the transistors on gain within 0.2 dB, but gave an IIP3 of
-+2.6 dBm, where a transistor two-tone run (``make records``, extracted core, tt) reads -12.6 dBm.
-The share is not a constant. Small-signal runs of the core read 0.13 at 23 uA of quad current, 0.53
-at 191 uA and 0.78 at 746 uA, because the quad's admittance competes with about 0.19 pF and 0.4 mS at
+RF current. At tt it agreed with the transistors on gain within 0.2 dB, but a model two-tone run
+with that model's fit (the model bench through ``signoff sim``, tt) gave an IIP3 of +2.6 dBm, where
+a transistor two-tone run (``make records``, extracted core, tt) reads -12.6 dBm. The share is not
+a constant. Small-signal runs of the extracted core (a copy of the model bench's core deck at tt,
+with a small-signal run at each gate step) read 0.13 at 23 uA of quad current, 0.53 at 191 uA and
+0.78 at 746 uA, because the quad's admittance competes with about 0.19 pF and 0.4 mS at
 the transconductor drain, and the drain node's voltage swing then bends the quad's current. The
 model now carries that node on each side (the quad pair's current against its source, with the
 output conductance and capacitance there), so the share and the floor follow from it. That model
-read -9.2 dBm, and it compressed by only 0.7 dB up to -10 dBm of RF, against 1.6 dB at -20 dBm and
-5.8 dB at -14 dBm in transistor runs. The missing part was the common-mode loop. Even-order terms
+read -9.2 dBm (``signoff sim signoff/fallow_mixer.toml model --corner tt``), and it compressed by
+only 0.7 dB up to -10 dBm of RF (the records bench at tt through ``signoff sim``), against 1.6 dB
+at -20 dBm and 5.8 dB at -14 dBm in transistor runs of the records' conv_point deck at tt on the
+extracted core. The missing part was the common-mode loop. Even-order terms
 raise both sides' mean quad current with the RF, and the loop pulls it back. With two tones 1 MHz
 apart the loop follows their beat, which modulates the gain and makes third-order products. With
 the loop in the model as an integrator at the stab bench's crossover, the model reads -13.5 dBm
-at tt and the gain at -20 dBm is 13.9 dB against the transistors' 14.4 dB (``make records``).
+at tt and the gain at -20 dBm is 13.9 dB against the transistors' 14.4 dB (``make records``, model
+fitted to the extracted core, transistor points on the extracted core).
 
 The intercept is set by that loop. A model run at tt with loop_bw set to 100 kHz reads about -10
 dBm, but the loop must settle in well under 2 us for the wake-up row, so the stretch row iip3 stays
 unmet at this quad current.
+
+Planted fault that stopped the model bench
+------------------------------------------
+
+The first candidate for the circuit fault that the model bench must see drew fm_bias's
+transconductor replica with sixteen fingers instead of eight. The transconductor fell to about
+0.58 mA a side, under the fixed bleed, and conv read -70.5 dB at tt, but the model bench stopped
+with "quad: 5 points above the floor" and printed no figure (both through ``signoff sim`` on a
+patched copy at tt, extracted core). A fault must move a figure, so the planted fault is now the
+coupling capacitors of fm_acin drawn 3.86 um square instead of 38.6 um. conv reads -18.08 dB at
+tt, and the model bench still fits and reads k_rf 0.089 and lo_quad_mv 42.6 against 0.903 and
+327.3 (the same runs).
+

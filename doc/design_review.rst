@@ -60,12 +60,13 @@ First review
      - high
      - With one LO stage a side, each side's crossing offset reaches the IF and does not cancel. One
        sigma came to 8.5 to 11.5 mV, so the worst of 90 runs could pass 30 mV.
-     - Budget redone at 7 mV one sigma. The LO pair is W 80 um and the quad W 20 um at L 0.42 um,
-       which bounds both mismatch terms. Tying the two stages' outputs together was not taken,
-       because each side has its own LO stage driving its own quad pair.
-     - lo_only row if_offset with 30 samples at tt, ss and ff. In ``signoff run`` one sigma over
-       those 90 runs is 9.1 mV, above the 7 mV budget, and the worst is 23.4 mV (tt). The
-       30-sample fm_lo_amp offset run outside CI has not been run and stands in the pending list.
+     - Budget redone at 7 mV one sigma. The LO pair is now W 120 um and the quad W 20 um at
+       L 0.42 um, which bounds both mismatch terms (see D4). Tying the two stages' outputs together
+       was not taken, because each side has its own LO stage driving its own quad pair.
+     - lo_only row if_offset with 30 samples at tt, ss and ff: one sigma 7.41, 7.95 and 6.72 mV and
+       -25.17 mV at worst in ``signoff run --release signoff/fallow_mixer.toml`` (extracted core).
+       The 30-sample fm_lo_amp offset run outside CI is ``make offset`` (schematic, design notes,
+       "IF offset by contributor").
    * - R6
      - medium
      - Each side's RF current can only swing the quad current, so a side cuts off near -27 dBm, and
@@ -243,22 +244,25 @@ These came from the model's own runs against the transistors while it was built.
    * - M1
      - high
      - A model with a constant share and a softplus floor agreed on gain at tt but read IIP3
-       +2.6 dBm against -12.6 dBm from a transistor two-tone run, because the share falls from
-       0.53 to 0.13 as the quad current falls from 191 to 23 uA.
+       +2.6 dBm (model bench through ``signoff sim`` at tt) against -12.6 dBm from a transistor
+       two-tone run of the extracted core (``make records``), because the share falls from 0.53
+       to 0.13 as the quad current falls from 191 to 23 uA (small-signal runs of the extracted
+       core, design notes, "Model").
      - The model carries each side's transconductor drain node, with the quad's current against
        it and the output conductance and capacitance fitted from the share at 32 quad currents.
      - tests/test_model.py and tests/test_model_fit.py; ``make records`` (doc/records.rst).
    * - M2
      - high
      - Without the common-mode loop the model expanded above -16 dBm of RF and compressed by 0.7 dB
-       at most, where the transistors lose 1.6 dB at -20 dBm.
+       at most (records bench at tt through ``signoff sim``), where the transistors lose 1.6 dB at
+       -20 dBm (conv_point deck on the extracted core at tt).
      - The model has an integrator for the loop at the stab bench's crossover, which holds the
        mean quad current. The model's IIP3 moved to -13.5 dBm and its gain at -20 dBm to 0.50 dB
-       under the transistors'.
+       under the transistors' (``make records``).
      - ``make records``, transistor points at tt.
    * - M3
      - low
-     - The model reads 0.82 dB high at an LO of -20 dBm at tt, where the LO stage is nearly linear
+     - The model reads 0.82 dB high at an LO of -20 dBm at tt (``make records``), where the LO stage is nearly linear
        and its DC limiter fit sets the gain.
      - None. The row and the datasheet use -10 dBm, where the model is 0.18 dB low.
      - ``make records``.

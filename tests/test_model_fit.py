@@ -8,6 +8,7 @@ import numpy as np
 import helpers  # noqa: F401  (puts the project on the path)
 from tools import model_bench as bench
 from tools import model_fit as fit
+from tools.waveform import WaveformError
 
 # known answers near the tt figures
 GM, G2, G3 = 12e-3, 0.05, -0.25
@@ -166,19 +167,22 @@ class BenchInputTest(unittest.TestCase):
         return path
 
     def test_sweep(self):
-        path = self.write(" v-sweep i(vdd)\n 0.1 -1e-3\n 0.2 -2e-3\n 0.3 -3e-3\n")
-        columns = bench.sweep(path, ["i(vdd)"])
-        self.assertEqual(list(columns["i(vdd)"]), [-1e-3, -2e-3, -3e-3])
+        rows = "".join(f" {0.1 * step:.3f} {-1e-3 * step:.6e}\n" for step in range(1, 21))
+        columns = bench.sweep(self.write(" v-sweep i(vdd)\n" + rows), ["i(vdd)"])
+        self.assertAlmostEqual(columns["i(vdd)"][2], -3e-3)
+        self.assertAlmostEqual(columns["v-sweep"][2], 0.3)
 
     def test_garbled_sweep(self):
-        for text in (" v-sweep i(vdd)\n 0.1 -1e-3\n 0.2 x\n 0.3 -3e-3\n",
-                     " v-sweep i(vdd)\n 0.1 -1e-3\n 0.2\n 0.3 -3e-3\n",
-                     " v-sweep i(vdd)\n 0.1 nan\n 0.2 -2e-3\n 0.3 -3e-3\n",
-                     " v-sweep\n 0.1\n 0.2\n 0.3\n",
+        rows = "".join(f" {0.1 * step:.3f} {-1e-3 * step:.6e}\n" for step in range(1, 21))
+        for text in (" v-sweep i(vdd)\n" + rows.replace("-3.000000e-03", "x"),
+                     " v-sweep i(vdd)\n" + rows.replace(" -3.000000e-03", ""),
+                     " v-sweep i(vdd)\n" + rows.replace("-3.000000e-03", "nan"),
+                     " time i(vdd)\n" + rows,
+                     " v-sweep\n" + rows,
                      ""):
-            with self.assertRaises(bench.BenchError):
+            with self.assertRaises(WaveformError):
                 bench.sweep(self.write(text), ["i(vdd)"])
-        with self.assertRaises(bench.BenchError):
+        with self.assertRaises(WaveformError):
             bench.sweep("no/such/file.txt", ["i(vdd)"])
 
     def test_printed_lines(self):

@@ -130,26 +130,9 @@ def value(log, name):
 
 
 def sweep(path, names):
-    """Columns of a DC sweep that wrdata wrote, by name."""
-    try:
-        with open(path, encoding="ascii") as stream:
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise BenchError(f"{path}: cannot be read ({error.strerror})") from error
-    if len(rows) < 3:
-        raise BenchError(f"{path}: no sweep data")
-    header = [token.lower() for token in rows[0]]
-    try:
-        data = np.array([[float(token) for token in row] for row in rows[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from error
-    if data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: rows do not match the header, or hold a value that is not finite")
-    columns = {}
-    for name in ["v-sweep"] + list(names):
-        if name.lower() not in header:
-            raise BenchError(f"{path}: no column {name}")
-        columns[name] = data[:, header.index(name.lower())]
+    """Columns of a DC sweep that wrdata wrote, by name, with the swept value as v-sweep."""
+    values, columns = load(path, names, scale="v-sweep")
+    columns["v-sweep"] = values
     return columns
 
 
@@ -308,11 +291,16 @@ def model_card(values):
     return " ".join(f"{name}={number:.9g}" for name, number in values.items())
 
 
-def bench_deck(folder, name, includes):
+def bench_deck(folder, name, includes, changes=None):
     """Run one of the project's plain benches on the corner's netlist, its own includes of the cells
-    replaced by the netlist's."""
+    replaced by the netlist's, and each line of changes replaced as given."""
     with open(os.path.join(ROOT, "benches", name + ".sp"), encoding="ascii") as stream:
-        lines = stream.read().splitlines()
+        text = stream.read()
+    for old, new in (changes or {}).items():
+        if old not in text:
+            raise BenchError(f"benches/{name}.sp has no line {old!r}")
+        text = text.replace(old, new)
+    lines = text.splitlines()
     kept = [line for line in lines[1:] if not line.lower().startswith(".include $root/cells/")]
     head = "".join(f".include {path}\n" for path in includes)
     return ngspice(folder, name, f"{lines[0]}\n{head}" + "\n".join(kept) + "\n")

@@ -41,9 +41,10 @@ def model_gain(folder, card, prf_dbm, plo_dbm):
 
 
 def transistor_gain(folder, includes, prf_dbm, plo_dbm):
-    values = {"PRF": watts(prf_dbm), "PLO": watts(plo_dbm)}
-    bench.ngspice(folder, "conv_point", bench.deck("conv_point.sp", values, includes))
-    return bench.gains(folder, ["conv_point.txt"], 650e-9)[0]
+    """The conv bench's deck at other powers; its second analysis, at -30 dBm, is not used."""
+    powers = {".param prf=1e-7 plo=1e-4": f".param prf={watts(prf_dbm):.6g} plo={watts(plo_dbm):.6g}"}
+    bench.bench_deck(folder, "conv", includes, powers)
+    return bench.gains(folder, ["conv.txt"], 650e-9)[0]
 
 
 def compression_point(power, gains):
@@ -104,18 +105,11 @@ def run(parser):
     return 0
 
 
-def figures(path):
-    """The 'name = number' lines of a run's output."""
-    found = {}
+def figures(path, names):
+    """The figures of a run's output, by name."""
     with open(path, encoding="utf-8", errors="replace") as stream:
-        for line in stream:
-            name, equals, number = line.partition("=")
-            if equals and " " not in name.strip():
-                try:
-                    found[name.strip()] = float(number.split()[0])
-                except (ValueError, IndexError):
-                    continue
-    return found
+        text = stream.read()
+    return {name: bench.value(text, name) for name in names}
 
 
 def read_csv(path):
@@ -141,10 +135,10 @@ def collect(records, two_tone, output, command):
     for corner in CORNERS:
         log = os.path.join(records, corner, "command.log")
         try:
-            found = figures(log)
-            row = [found[name] for name in ("cg_db", "cg_lo_m20dbm_db", "cg_lo_0dbm_db", "p1db_dbm",
-                                             "iip3_dbm", "iip3_30dbm_dbm")]
-        except (OSError, KeyError) as error:
+            names = ("cg_db", "cg_lo_m20dbm_db", "cg_lo_0dbm_db", "p1db_dbm", "iip3_dbm", "iip3_30dbm_dbm")
+            found = figures(log, names)
+            row = [found[name] for name in names]
+        except (OSError, bench.BenchError) as error:
             failures.append(f"{corner}: no records ({error})")
             continue
         summary.append((corner,) + tuple(f"{value:.2f}" for value in row))
@@ -165,24 +159,26 @@ def collect(records, two_tone, output, command):
     lines += table("Model gain (dB) against LO power, RF -40 dBm", curves)
 
     try:
-        found = figures(os.path.join(records, "tt", "command.log"))
+        points = (("LO -20 dBm", "lo_m20dbm"), ("LO 0 dBm", "lo_p0dbm"), ("RF -30 dBm", "rf_m30dbm"),
+                  ("RF -20 dBm", "rf_m20dbm"))
+        found = figures(os.path.join(records, "tt", "command.log"),
+                        [f"{kind}_{key}_db" for _, key in points for kind in ("transistor_cg", "model_err")])
         checks = [("point", "transistors (dB)", "model less transistors (dB)")]
-        for label, key in (("LO -20 dBm", "lo_m20dbm"), ("LO 0 dBm", "lo_p0dbm"),
-                           ("RF -30 dBm", "rf_m30dbm"), ("RF -20 dBm", "rf_m20dbm")):
+        for label, key in points:
             checks.append((label, f"{found['transistor_cg_' + key + '_db']:.2f}",
                            f"{found['model_err_' + key + '_db']:.2f}"))
         lines += table("Transistor points at tt, extracted core", checks)
-    except (OSError, KeyError) as error:
+    except (OSError, bench.BenchError) as error:
         failures.append(f"tt: no transistor points ({error})")
 
     try:
-        transistor = figures(os.path.join(two_tone, "post.log"))
-        model = figures(os.path.join(records, "tt", "command.log"))
+        transistor = figures(os.path.join(two_tone, "post.log"), ["iip3_30dbm_dbm", "iip3_40dbm_dbm"])
+        model = figures(os.path.join(records, "tt", "command.log"), ["iip3_30dbm_dbm", "iip3_dbm"])
         intercepts = [("tone power", "transistors, extracted core (dBm)", "model (dBm)"),
                       ("-30 dBm a tone", f"{transistor['iip3_30dbm_dbm']:.2f}", f"{model['iip3_30dbm_dbm']:.2f}"),
                       ("-40 dBm a tone", f"{transistor['iip3_40dbm_dbm']:.2f}", f"{model['iip3_dbm']:.2f}")]
         lines += table("Third-order intercept at tt, two tones 1 MHz apart", intercepts)
-    except (OSError, KeyError) as error:
+    except (OSError, bench.BenchError) as error:
         failures.append(f"tt: no two-tone comparison ({error})")
 
     if failures:

@@ -41,8 +41,9 @@ def _read_lines(path):
         raise WaveformError(f"{path}: cannot be read ({error.strerror})") from error
 
 
-def load(path, names):
-    """Return (time, {name: values}) for the vectors asked for, matched case-insensitively."""
+def load(path, names, scale="time"):
+    """Return (scale, {name: values}) for the vectors asked for, matched case-insensitively. The scale
+    is the first column, time for a transient or v-sweep for a DC sweep, and must rise."""
     if isinstance(names, str):
         names = [names]
     names = list(names)
@@ -57,9 +58,9 @@ def load(path, names):
     if any(_number(token)[0] is not None for token in header):
         raise WaveformError(f"{path}: line {header_line} is data, expected a header of vector names "
                             "(was wr_vecnames set?)")
-    if header[0].lower() != "time":
-        raise WaveformError(f"{path}: first column is {header[0]!r}, expected 'time' "
-                            "(not a transient, or wr_singlescale not set)")
+    if header[0].lower() != scale:
+        raise WaveformError(f"{path}: first column is {header[0]!r}, expected {scale!r} "
+                            "(another analysis, or wr_singlescale not set)")
     folded = [token.lower() for token in header]
     columns = {}
     for name in names:
@@ -92,7 +93,7 @@ def load(path, names):
     steps = np.diff(time)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0)) + 1
-        raise WaveformError(f"{path}: line {body[index][0]}: time {time[index]:.12e} does not increase "
+        raise WaveformError(f"{path}: line {body[index][0]}: {scale} {time[index]:.12e} does not increase "
                             f"on {time[index - 1]:.12e}")
     if len(time) < MIN_POINTS:
         raise WaveformError(f"{path}: only {len(time)} points, at least {MIN_POINTS} needed")

@@ -7,8 +7,8 @@ and has a power-down pin.
 
 ## Results
 
-This is the release: `signoff run --release` ends in SIGNOFF PASS on both configurations, and
-`signoff/pending` is empty. The extracted column is `signoff run --release
+This is the release: `signoff run --release` ends in SIGNOFF PASS on both configurations.
+`signoff/pending` holds one row, the stretch row iip3, which is unmet and gates nothing. The extracted column is `signoff run --release
 signoff/fallow_mixer.toml`, in which every row runs with fm_core extracted from the drawn layout
 (Magic's netlist through signoff, its gate fingers folded back into the schematic's devices and
 every capacitor kept, `make pex`). fm_acin, fm_ifbuf, fm_bias and fm_cmfb stay schematics with
@@ -99,7 +99,7 @@ are mirrored about it, and the IF loads are interdigitated above the quad. The c
 
 Extraction costs 0.78, 0.69, 0.82, 0.88 and 0.67 dB of conversion gain at tt, ss, ff, ss_hot and
 ff_hot_reshigh (the two columns above). The IF offset is 5.43, 5.76 and 4.86 mV one sigma at tt, ss
-and ff on the schematic (`make schematic`) and 7.41, 7.95 and 6.72 mV extracted (CI), where each seed draws the mismatch afresh on the renamed
+and ff on the schematic (`make schematic`) and 7.41, 7.95 and 6.72 mV extracted (the release run), where each seed draws the mismatch afresh on the renamed
 devices and the LO swing is 5 % lower. `signoff run signoff/fm_core.toml` passes DRC in KLayout and
 Magic, LVS and extraction, and its row core_conv_gain (conv with the core extracted) reads the same
 gains as above. The core is 162 x 66.7 um (10,807 um2 in signoff's figure). Magic puts 22.7 and 23.0
