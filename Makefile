@@ -1,27 +1,36 @@
 # fallow-mixer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim op layout pex model test tools-test signoff pending clean
+.PHONY: all venv sim op layout pex model test tools-test signoff pending clean
 
-# a Python with the klayout module
-KLAYOUT_PYTHON ?= python3
+# Python with numpy and klayout for the layout scripts, the tools and signoff's post-processing,
+# first on the path of every recipe
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # runs at a time for the targets outside CI
 JOBS ?= 2
 
 all: test
 
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy klayout
+	touch $@
+
 # conv at the typical corner, while designing
-sim:
+sim: pex model
 	signoff sim signoff/fallow_mixer.toml conv --corner tt
 
 # DC operating point at rest, for the headroom table; its branch currents need the schematic
-op:
+op: venv
 	signoff sim signoff/fallow_mixer.toml op --corner $(or $(CORNER),tt) --schematic
 
 # the drawn core, from its script
-layout:
-	$(KLAYOUT_PYTHON) layout/fm_core.py
+layout: venv
+	python3 layout/fm_core.py
 
 # Magic's netlist of the core (the match runs first), its fingers folded back into the schematic's devices
 pex: layout
@@ -36,9 +45,9 @@ model:
 # picture of the drawn core for the docs (doc/fm_core_layout.png)
 .PHONY: picture
 picture: layout
-	$(KLAYOUT_PYTHON) layout/plot_core.py
+	python3 layout/plot_core.py
 
-tools-test:
+tools-test: venv
 	python3 -m unittest discover -s tests -v
 
 pending:
@@ -62,12 +71,12 @@ crossings: pex
 
 # every row's bench at its corners and samples on the schematic core, for the results table
 .PHONY: schematic
-schematic:
+schematic: venv
 	signoff sim signoff/fallow_mixer.toml conv lo_only pd wake stab noise --schematic -j $(JOBS) --out build/schematic
 
 # LO-stage offset run and the IF offset by contributor, schematic, JOBS runs at a time (default 2)
 .PHONY: offset
-offset:
+offset: venv
 	signoff sim signoff/fallow_mixer.toml lo_amp_offset --corner tt,ss,ff --samples 30 --schematic -j $(JOBS) --out build/offset/lo_amp_offset
 	signoff sim signoff/fallow_mixer.toml offset_sens --corner tt --samples 0 --schematic -j $(JOBS) --out build/offset/sens
 	signoff sim signoff/fallow_mixer.toml offset_draws --corner tt --samples 30 --schematic -j $(JOBS) --out build/offset/draws
