@@ -1,4 +1,4 @@
-* two_tone: two RF tones 1 MHz apart at -30 dBm each and then -40 dBm each, LO -10 dBm; third-order products
+* two_tone: two RF tones 1 MHz apart at -30 dBm each, then -40 dBm each 1, 3 and 6 MHz apart, LO -10 dBm; third-order products
 .include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 .include $ROOT/cells/fm_acin.spice
@@ -6,9 +6,9 @@
 .include $ROOT/cells/fm_bias.spice
 .include $ROOT/cells/fm_cmfb.spice
 
-.param ptone=1e-6 plo=1e-4
+.param ptone=1e-6 plo=1e-4 spacing=1e6
 .param atone={sqrt(800*ptone)} alo={sqrt(800*plo)}
-.param f1=2.400e9 f2=2.401e9 flo=2.390e9
+.param f1=2.400e9 f2={f1+spacing} flo=2.390e9
 
 * supply, reference, power-down
 vdd vdd 0 {vdd}
@@ -45,5 +45,18 @@ reset
 save v(ifp) v(ifn)
 tran 5p 1.65u 640n 10p
 wrdata two_tone40.txt v(ifp) v(ifn)
+
+* the window holds whole periods of every product at these spacings too
+alterparam spacing=3e6
+reset
+save v(ifp) v(ifn)
+tran 5p 1.65u 640n 10p
+wrdata two_tone40_3mhz.txt v(ifp) v(ifn)
+
+alterparam spacing=6e6
+reset
+save v(ifp) v(ifn)
+tran 5p 1.65u 640n 10p
+wrdata two_tone40_6mhz.txt v(ifp) v(ifn)
 .endc
 .end

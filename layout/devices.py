@@ -353,7 +353,8 @@ def res_high_po(layout, name, w, l, count=1, gap=0.3, dummies=False):
         sheet.rect("polyres", x1, -l / 2, x2, l / 2)
         for sign, end in ((1, "top"), (-1, "bottom")):
             near, far = sign * l / 2, sign * (l / 2 + 2.0)
-            slots = int((nm(w) - nm(0.53) + nm(0.52)) // nm(0.71))
+            # a strip of 0.69 um or less takes the kit's single centred slot
+            slots = max(1, int((nm(w) - nm(0.53) + nm(0.52)) // nm(0.71)))
             start = x1 + um(snap((nm(w) - slots * nm(0.19) - (slots - 1) * nm(0.52)) // 2))
             for slot in range(slots):
                 sx = round(start + slot * 0.71, 3)

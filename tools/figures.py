@@ -162,13 +162,17 @@ def wake(folder):
 
 def two_tone(folder):
     start, stop = 650e-9, 1650e-9
-    for power, name in ((-30, "two_tone30.txt"), (-40, "two_tone40.txt")):
+    runs = ((-30, 1e6, "two_tone30.txt", "30dbm"), (-40, 1e6, "two_tone40.txt", "40dbm"),
+            (-40, 3e6, "two_tone40_3mhz.txt", "40dbm_3mhz"), (-40, 6e6, "two_tone40_6mhz.txt", "40dbm_6mhz"))
+    for power, spacing, name, key in runs:
         time, v = load(os.path.join(folder, name), ["v(ifp)", "v(ifn)"])
         output = v["v(ifp)"] - v["v(ifn)"]
-        wanted = [tone(time, output, F_IF + offset * 1e6, start, stop)[0] for offset in (0, 1)]
-        products = [tone(time, output, F_IF + offset * 1e6, start, stop)[0] for offset in (-1, 2)]
-        print(f"iip3_{-power}dbm_dbm = {power + 10 * math.log10(min(wanted) / max(products)):.3f}")
-        print(f"im3_{-power}dbm_dbc = {20 * math.log10(max(products) / min(wanted)):.3f}")
+        wanted = [tone(time, output, F_IF + offset * spacing, start, stop)[0] for offset in (0, 1)]
+        products = [tone(time, output, F_IF + offset * spacing, start, stop)[0] for offset in (-1, 2)]
+        print(f"iip3_{key}_dbm = {power + 10 * math.log10(min(wanted) / max(products)):.3f}")
+        print(f"im3_{key}_dbc = {20 * math.log10(max(products) / min(wanted)):.3f}")
+        print(f"im3_low_{key}_dbc = {20 * math.log10(products[0] / min(wanted)):.3f}")
+        print(f"im3_high_{key}_dbc = {20 * math.log10(products[1] / min(wanted)):.3f}")
 
 
 def cm_drift(time, common, stop):

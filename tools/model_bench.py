@@ -332,14 +332,14 @@ def model_conv(folder, card):
     return gains(folder, ["model_conv.txt", "model_conv30.txt"], 200e-9)
 
 
-def model_two_tone(folder, card, tone_power=P_TONE):
-    ngspice(folder, "model_two_tone", deck("model_two_tone.sp", {"PTONE": tone_power, "PLO": P_LO,
-                                                                  "PARAMETERS": card}, []))
+def model_two_tone(folder, card, tone_power=P_TONE, spacing=TONE_SPACING):
+    values = {"PTONE": tone_power, "PLO": P_LO, "SPACING": spacing, "PARAMETERS": card}
+    ngspice(folder, "model_two_tone", deck("model_two_tone.sp", values, []))
     time, v = load(os.path.join(folder, "model_two_tone.txt"), ["v(ifp)", "v(ifn)"])
     start, stop = 100e-9, 1100e-9
     output = v["v(ifp)"] - v["v(ifn)"]
-    wanted = [tone(time, output, F_IF + offset * TONE_SPACING, start, stop)[0] for offset in (0, 1)]
-    products = [tone(time, output, F_IF + offset * TONE_SPACING, start, stop)[0] for offset in (-1, 2)]
+    wanted = [tone(time, output, F_IF + offset * spacing, start, stop)[0] for offset in (0, 1)]
+    products = [tone(time, output, F_IF + offset * spacing, start, stop)[0] for offset in (-1, 2)]
     return fit.intercept(10 * math.log10(tone_power / 1e-3), min(wanted), max(products))
 
 

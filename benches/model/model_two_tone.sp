@@ -1,7 +1,7 @@
-* model: two RF tones 1 MHz apart, for the third-order intercept
-.param ptone=@PTONE@ plo=@PLO@
+* model: two RF tones, for the third-order intercept
+.param ptone=@PTONE@ plo=@PLO@ spacing=@SPACING@
 .param atone={sqrt(800*ptone)} alo={sqrt(800*plo)}
-.param f1=2.400e9 f2=2.401e9 flo=2.390e9
+.param f1=2.400e9 f2={f1+spacing} flo=2.390e9
 
 brfp rfp_emf 0 v={atone/2*min(time/2n,1)*(sin(2*pi*f1*time) + sin(2*pi*f2*time))}
 brfn rfn_emf 0 v={-atone/2*min(time/2n,1)*(sin(2*pi*f1*time) + sin(2*pi*f2*time))}
