@@ -347,7 +347,7 @@ def draw(layout):
             core.add("m2", db.Box(drop.left, nm(low), drop.right, drop.bottom))
             stack(core, um(drop.left), low, um(drop.right), low + 0.4, "m2", "m3")
         reach = (min(drop.left for drop in drops), max(drop.right for drop in drops))
-        core.add("m3", db.Box(reach[0], nm(low), reach[1], nm(low + 0.4)))
+        core.pin(net, "m3", core.add("m3", db.Box(reach[0], nm(low), reach[1], nm(low + 0.4))))
         core.label(net, "m3", box(axis - 2.0, low, axis + 2.0, low + 0.4))
 
     # vdd, tail biases and LO inputs on lines above the core
@@ -363,7 +363,7 @@ def draw(layout):
                 middle = um(head.center().x)
                 core.rect("m1", middle - 0.3, um(head.top) - 0.5, middle + 0.3, level + width)
                 stack(core, middle - 0.3, level, middle + 0.3, level + width, "m1", "m2")
-        core.add("m2", db.Box(columns[0].left, nm(level), columns[1].right, nm(level + width)))
+        core.pin(net, "m2", core.add("m2", db.Box(columns[0].left, nm(level), columns[1].right, nm(level + width))))
         core.label(net, "m2", box(axis - 2.0, level, axis + 2.0, level + width))
         level += width + 0.4
 
@@ -372,6 +372,7 @@ def draw(layout):
         rail = xgm.terminal(net)
         middle = rail.center().x
         core.label(net, "m2", db.Box(middle - nm(1.0), rail.bottom, middle + nm(1.0), rail.top))
+        core.pin(net, "m2", rail)
     return core
 
 
