@@ -1,7 +1,7 @@
 # fallow-mixer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim op layout pex model test tools-test signoff pending clean
+.PHONY: all venv sim op layout pex lef model test tools-test signoff pending clean
 
 # Python with numpy and klayout for the layout scripts, the tools and signoff's post-processing,
 # first on the path of every recipe
@@ -28,24 +28,36 @@ sim: pex model
 op: venv
 	signoff sim signoff/fallow_mixer.toml op --corner $(or $(CORNER),tt) --schematic
 
-# the drawn core, from its script
+# the drawn core and the macro, from their scripts
 layout: venv
 	python3 layout/fm_core.py
+	python3 layout/fm_top.py
 
-# Magic's netlist of the core (the match runs first), its fingers folded back into the schematic's devices
+# Magic's netlists of the core and the macro (the match runs first), their fingers folded back into
+# the schematic's devices
 pex: layout
 	signoff extract -D folded= signoff/fm_core.toml fm_core
 	python3 tools/fold.py build/extracted/fm_core.spice build/pex/fm_core.spice --schematic cells/fm_core.spice --cell fm_core
+	signoff extract -D folded= signoff/fm_top.toml fm_top
+	python3 tools/fold.py build/extracted/fm_top.spice build/pex/fm_top.spice --schematic cells/fm_top.spice --cell fm_top
+
+# the macro's LEF abstract, written by Magic from its GDS
+lef: layout
+	mkdir -p build/lef
+	cd build/lef && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+	@grep -q "^MACRO fm_top" build/lef/fm_top.lef || { echo "no fm_top in build/lef/fm_top.lef" >&2; exit 1; }
 
 # the mixer model for ngspice's OSDI loader
 model:
 	mkdir -p build/model
 	openvaf model/fallow_mixer.va -o build/model/fallow_mixer.osdi
 
-# picture of the drawn core for the docs (doc/fm_core_layout.png)
+# pictures of the drawn core and macro for the docs (doc/fm_core_layout.png, doc/fm_top_layout.png)
 .PHONY: picture
 picture: layout
-	python3 layout/plot_core.py
+	python3 layout/plot.py fm_core
+	python3 layout/plot.py fm_top
 
 tools-test: venv
 	python3 -m unittest discover -s tests -v
@@ -54,7 +66,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending pex model
+signoff: pending pex lef model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -1,11 +1,5 @@
 * conv: conversion gain, RF -40 dBm and -30 dBm, LO -10 dBm available from 100 ohm
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
-* the leaves around the core, for a configuration that lists fm_core alone
-.include $ROOT/cells/fm_acin.spice
-.include $ROOT/cells/fm_ifbuf.spice
-.include $ROOT/cells/fm_bias.spice
-.include $ROOT/cells/fm_cmfb.spice
 
 .param prf=1e-7 plo=1e-4
 .param arf={sqrt(800*prf)} alo={sqrt(800*plo)}

@@ -1,5 +1,4 @@
 * lo_ac: small-signal gain of the LO path and of the LO stage alone, at the operating point with the LO at rest
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 * supply, reference, power-down

@@ -1,5 +1,4 @@
 * lo_only: offset, LO leakage, supply current and operating point with the LO alone
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 .param plo=1e-4

@@ -1,5 +1,4 @@
 * noise: DSB noise-figure estimate from .noise at the balanced switching point
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 .param prf=1e-7 plo=1e-4

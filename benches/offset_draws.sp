@@ -1,5 +1,4 @@
 * offset_draws: mismatch of each matched pair and the whole mixer's IF offset, one sample a run
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 .param plo=1e-4

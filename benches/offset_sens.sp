@@ -1,5 +1,4 @@
 * offset_sens: IF offset per unit of a deliberate error in each matched pair, LO applied as in lo_only
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 .param plo=1e-4

@@ -1,5 +1,4 @@
 * op: DC operating point of every branch with the LO at rest
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 * supply, reference, power-down

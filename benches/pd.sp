@@ -1,5 +1,4 @@
 * pd: supply current in power-down with the LO running
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 .param plo=1e-4

@@ -1,5 +1,5 @@
 * stab: common-mode loop gain by Tian's injection at vbp_tail, LO at rest
-.include $ROOT/cells/fm_core.spice
+* run by tools/stab_bench.py, which supplies fm_top_broken: fm_top with vbp_tail split at the gates it drives
 
 * supply, reference, power-down
 vdd vdd 0 {vdd}
@@ -17,24 +17,7 @@ rlon 0 lon 50
 cifp ifp 0 2p
 cifn ifn 0 2p
 
-* fm_top, wired here so that vbp_tail can be broken between fm_cmfb and fm_core
-xrfin rfp rfn gp gn vbn_gm 0 fm_acin
-xloin lop lon lgp lgn vcm_lo 0 fm_acin
-xcore ifp_i ifn_i gp gn lgp lgn vbp_tail0 vbp_tail_core vbp_casc pd vdd 0 fm_core
-xbuf ifp ifn ifp_i ifn_i vbn_buf vdd 0 fm_ifbuf
-xbias vbn_gm vcm_lo vbp_tail0 vbp_casc vbn_buf vbn_cm pd_b iref pd vdd 0 fm_bias
-xcmfb vbp_tail_cmfb ifp_i ifn_i vbn_cm pd pd_b vdd 0 fm_cmfb
-cwgp gp 0 10f
-cwgn gn 0 10f
-cwlgp lgp 0 10f
-cwlgn lgn 0 10f
-cwifpi ifp_i 0 20f
-cwifni ifn_i 0 20f
-cwifp ifp 0 30f
-cwifn ifn 0 30f
-cwtail0 vbp_tail0 0 30f
-cwtail vbp_tail_core 0 30f
-cwcasc vbp_casc 0 30f
+xdut ifp ifn rfp rfn lop lon pd iref vdd 0 vbp_tail_cmfb vbp_tail_core fm_top_broken
 
 * Tian probe: series voltage and shunt current injection
 vinj vbp_tail_cmfb vbp_tail_core dc 0 ac 0

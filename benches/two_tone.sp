@@ -1,10 +1,5 @@
 * two_tone: two RF tones 1 MHz apart at -30 dBm each, then -40 dBm each 1, 3 and 6 MHz apart, LO -10 dBm; third-order products
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
-.include $ROOT/cells/fm_acin.spice
-.include $ROOT/cells/fm_ifbuf.spice
-.include $ROOT/cells/fm_bias.spice
-.include $ROOT/cells/fm_cmfb.spice
 
 .param ptone=1e-6 plo=1e-4 spacing=1e6
 .param atone={sqrt(800*ptone)} alo={sqrt(800*plo)}

@@ -1,5 +1,4 @@
 * wake: settling of the bias lines and IF common mode after pd falls, LO and RF at rest
-.include $ROOT/cells/fm_core.spice
 .include $ROOT/cells/fm_top.spice
 
 * supply, reference, pd high for 1 us then low through 500 ohm

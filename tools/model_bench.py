@@ -35,6 +35,8 @@ TONE_SPACING = 1e6
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "fallow_mixer.osdi")
+# the core's own folded extraction, which signoff/fm_core.toml signs off
+CORE = os.path.join(ROOT, "build", "pex", "fm_core.spice")
 
 # window of the transistor runs, after the common-mode loop has settled
 WINDOW = (650e-9, 650e-9 + 239 / F_LO)
@@ -163,18 +165,23 @@ def fit_top(folder, includes):
     return point
 
 
-def fit_leaves(folder, includes, vdd, point):
-    """IF load with the common-mode sense, and the followers, with the quad's current as sinks."""
-    guess = 160e-6
-    log = ngspice(folder, "fit_leaves_dc", deck("fit_leaves.sp", {"IQ": guess}, includes))
+def fit_leaves(folder, includes, vdd, point, r_dc):
+    """IF load and followers, from nodes of the macro with the LO at rest: a differential test current
+    into the IF nodes gives their impedance, its pole and the followers' gain."""
+    log = ngspice(folder, "fit_leaves", deck("fit_leaves.sp", {}, includes))
+    return {"r_dc": r_dc, "iq": (vdd - (point["ifp_i"] + point["ifn_i"]) / 2) / r_dc,
+            "r_if": value(log, "z_lf"), "if_pole": value(log, "if_pole"), "a_f": value(log, "a_f")}
+
+
+def load_resistance(folder, includes, vdd, point):
+    """R_IF at the IF nodes' operating point, from the extracted core alone with its transconductor and
+    LO stages off, so the IF ports carry the load's current alone."""
+    values = {"VDD_OFF": vdd, "IFP0": point["ifp_i"], "IFN0": point["ifn_i"]}
+    log = ngspice(folder, "fit_load", deck("fit_load.sp", values, includes))
     r_dc = value(log, "r_dc")
     if not 100 < r_dc < 1e5:
         raise BenchError(f"IF load of {r_dc:.4g} ohm at DC is not plausible")
-    quad = (vdd - (point["ifp_i"] + point["ifn_i"]) / 2) / r_dc
-
-    log = ngspice(folder, "fit_leaves", deck("fit_leaves.sp", {"IQ": quad}, includes))
-    return {"r_dc": r_dc, "iq": quad, "r_if": value(log, "z_lf"), "if_pole": value(log, "if_pole"),
-            "a_f": value(log, "a_f")}
+    return r_dc
 
 
 def fit_core(folder, includes, vdd, point, leaves):
@@ -261,12 +268,13 @@ def fit_corner(folder, header, netlist, vdd):
     and the model card's parameters, and writes the card to model_card.txt."""
     if not os.path.isfile(OSDI):
         raise BenchError("build/model/fallow_mixer.osdi is missing (make model)")
-    top = os.path.join(ROOT, "cells", "fm_top.spice")
-    load_leaf = os.path.join(ROOT, "cells", "fm_ifload.spice")
-    point = fit_top(folder, [header, netlist, top])
-    leaves = fit_leaves(folder, [header, netlist, load_leaf], vdd, point)
-    core = fit_core(folder, [header, netlist], vdd, point, leaves)
-    core["loop_bw"] = loop_crossover(folder, [header, netlist])
+    if not os.path.isfile(CORE):
+        raise BenchError("build/pex/fm_core.spice is missing (make pex)")
+    point = fit_top(folder, [header, netlist])
+    r_dc = load_resistance(folder, [header, CORE], vdd, point)
+    leaves = fit_leaves(folder, [header, netlist], vdd, point, r_dc)
+    core = fit_core(folder, [header, CORE], vdd, point, leaves)
+    core["loop_bw"] = loop_crossover(folder, header, netlist)
     values = parameters(point, leaves, core)
     with open(os.path.join(folder, "model_card.txt"), "w", encoding="ascii") as stream:
         stream.write(model_card(values) + "\n")
@@ -322,9 +330,14 @@ def transistor_conv(folder, includes):
     return gains(folder, ["conv.txt", "conv30.txt"], 650e-9)
 
 
-def loop_crossover(folder, includes):
-    """Unity-gain frequency of the common-mode loop, from the stab bench's deck."""
-    return value(bench_deck(folder, "stab", includes), "ugf_mhz") * 1e6
+def loop_crossover(folder, header, netlist):
+    """Unity-gain frequency of the common-mode loop, from the stability bench."""
+    # imported here, because the stability bench runs its deck with this module's helpers
+    try:
+        from . import stab_bench
+    except ImportError:
+        import stab_bench
+    return stab_bench.run(folder, header, netlist)["ugf_mhz"] * 1e6
 
 
 def model_conv(folder, card):
@@ -352,9 +365,7 @@ def main():
     try:
         point, leaves, core, values = fit_corner(folder, header, netlist, vdd)
         card = model_card(values)
-        top = os.path.join(ROOT, "cells", "fm_top.spice")
-
-        transistor = transistor_conv(folder, [header, netlist, top])
+        transistor = transistor_conv(folder, [header, netlist])
         model = model_conv(folder, card)
         iip3 = model_two_tone(folder, card)
     except (BenchError, WaveformError, fit.FitError, OSError, ValueError) as error:
@@ -388,8 +399,8 @@ def main():
     print(f"if_pole_mhz = {values['if_pole'] / 1e6:.2f}")
     print(f"a_f = {values['a_f']:.4f}")
     print("note: the model's figures come from the Verilog-A model fitted at this corner to the "
-          "extracted core within fm_top and to the schematic leaves; the transistor figures are the "
-          "conv bench's deck on the same netlist")
+          "macro's netlist and to the core's own folded extraction; the transistor figures are the "
+          "conv bench's deck on the macro's netlist")
     return 0
 
 

@@ -88,7 +88,7 @@ def run(parser):
     print(f"iip3_30dbm_dbm = {iip3_30:.3f}")
 
     if corner == "tt":
-        includes = [header, netlist, os.path.join(bench.ROOT, "cells", "fm_top.spice")]
+        includes = [header, netlist]
         lo_points = [(power, transistor_gain(folder, includes, RF_FIXED, power)) for power in LO_POINTS]
         rf_points = [(power, transistor_gain(folder, includes, power, LO_FIXED)) for power in RF_POINTS]
         write_csv(os.path.join(folder, "lo_points.csv"), ["plo_dbm", "cg_db"], lo_points)
