@@ -367,7 +367,9 @@ def res_high_po(layout, name, w, l, count=1, gap=0.3, dummies=False):
         for index in (0, strips - 1):
             sheet.rect("poly", index * pitch, -half, index * pitch + w, half)
     right = strips * w + (strips - 1) * gap
-    sheet.rect("rpm", -0.2, -half - 0.2, right + 0.2, half + 0.2)
+    # the marker is 1.27 um wide at least (rpm.1a), which a lone narrow strip does not reach
+    margin = max(0.2, um(-(-(nm(1.27) - nm(right)) // (2 * GRID)) * GRID))
+    sheet.rect("rpm", -margin, -half - 0.2, right + margin, half + 0.2)
     sheet.rect("psdm", -0.11, -half - 0.11, right + 0.11, half + 0.11)
     sheet.rect("npc", -0.095, -half - 0.095, right + 0.095, half + 0.095)
     return sheet
