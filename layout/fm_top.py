@@ -5,6 +5,7 @@ import os
 import klayout.db as db
 
 import fm_acin
+import fm_cmfb
 import fm_core
 import fm_ifbuf
 from devices import Sheet, box, stack, um
@@ -17,6 +18,7 @@ AXIS = CORE_X + fm_core.CORE_W / 2
 # leaves: the RF input on the south edge and the LO input on the north edge, both on the axis
 ACIN_X = AXIS - fm_acin.WIDTH / 2
 IFBUF_Y = 122.0
+CMFB_Y = 118.0
 
 # supply straps on metal 4, over the bands of the core that hold no metal 4 (core y 32.6 to 36.6 and
 # 53.6 to 57.6)
@@ -50,6 +52,7 @@ def draw(layout):
     xlo = top.place(acin, ACIN_X, HEIGHT, mirror=True)
     buffer = fm_ifbuf.draw(layout)
     xbuf = top.place(buffer, WIDTH - um(buffer.cell.bbox().width()), IFBUF_Y)
+    xcmfb = top.place(fm_cmfb.draw(layout), 0, CMFB_Y)
 
     # supply straps across the macro
     for net, (low, high) in (("vss", VSS_STRAP), ("vdd", VDD_STRAP)):
@@ -82,17 +85,24 @@ def draw(layout):
         top.rect("m3", x1, um(rail.bottom), x2, um(pin.bottom))
         stack(top, x1, um(rail.bottom), x2, um(rail.top), "m2", "m3")
 
-    # IF: from the load's heads up through the core's top lines on metal 3, east along the channel on
-    # metal 2 and up into the followers
+    # IF: from the load's heads up through the core's top lines on metal 3, then along the channel on
+    # metal 2, east up into the followers and west up into the common-mode sense
     for net, track, inner in (("ifp", IFP_TRACK, "inp"), ("ifn", IFN_TRACK, "inn")):
         head = xcore.terminal(net, "m3")
-        pin = xbuf.terminal(inner)
         x1, x2 = um(head.left), um(head.right)
         top.rect("m3", x1, um(head.top), x2, track[1])
         stack(top, x1, track[0], x2, track[1], "m2", "m3")
-        top.rect("m2", x1, track[0], um(pin.right), track[1])
-        stack(top, um(pin.left), track[0], um(pin.right), track[1], "m2", "m3")
-        top.rect("m3", um(pin.left), track[0], um(pin.right), um(pin.bottom))
+        ends = [xbuf.terminal(inner), xcmfb.terminal(net)]
+        top.rect("m2", um(ends[1].left), track[0], um(ends[0].right), track[1])
+        for pin in ends:
+            stack(top, um(pin.left), track[0], um(pin.right), track[1], "m2", "m3")
+            top.rect("m3", um(pin.left), track[0], um(pin.right), um(pin.bottom))
+
+    # loop output down onto the core's vbp_tail line, which starts east of the pin
+    pin, line = xcmfb.terminal("vbp_tail"), longest(xcore, "vbp_tail", "m2")
+    top.rect("m3", um(pin.left), um(line.bottom), um(pin.right), um(pin.bottom))
+    stack(top, um(pin.left), um(line.bottom), um(pin.right), um(line.top), "m2", "m3")
+    top.rect("m2", um(pin.left), um(line.bottom), um(line.left) + 1.0, um(line.top))
 
     # pins of the macro
     for net, inner in (("rfp", "inp"), ("rfn", "inn")):

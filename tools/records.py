@@ -29,6 +29,10 @@ RF_POINTS = (-30.0, -20.0)
 
 CORNERS = ["tt", "ss", "ff", "ss_hot", "ff_hot_reshigh"]
 
+# two-tone spacings (MHz) of the transistor run at tt and the model, and how far apart they may read (dB)
+SPACINGS = (1, 3, 6)
+INTERCEPT_WINDOW = 1.0
+
 
 def watts(dbm):
     return 1e-3 * 10 ** (dbm / 10)
@@ -79,6 +83,7 @@ def run(parser):
     p1db = compression_point(RF_SWEEP, rf_gains)
     iip3 = bench.model_two_tone(folder, card)
     iip3_30 = bench.model_two_tone(folder, card, tone_power=watts(-30.0))
+    spaced = {spacing: bench.model_two_tone(folder, card, spacing=spacing * 1e6) for spacing in SPACINGS[1:]}
 
     print(f"cg_db = {lo_gains[list(LO_SWEEP).index(LO_FIXED)]:.4f}")
     print(f"cg_lo_m20dbm_db = {lo_gains[0]:.4f}")
@@ -86,6 +91,8 @@ def run(parser):
     print(f"p1db_dbm = {p1db:.3f}")
     print(f"iip3_dbm = {iip3:.3f}")
     print(f"iip3_30dbm_dbm = {iip3_30:.3f}")
+    for spacing, value in spaced.items():
+        print(f"iip3_{spacing}mhz_dbm = {value:.3f}")
 
     if corner == "tt":
         includes = [header, netlist]
@@ -100,8 +107,8 @@ def run(parser):
                 label = f"{curve}_{power:+.0f}dbm".replace("+", "p").replace("-", "m")
                 print(f"transistor_cg_{label}_db = {value:.4f}")
                 print(f"model_err_{label}_db = {model - value:.4f}")
-    print("note: curves come from the model fitted at this corner to the extracted core; the points "
-          "at tt are transistor runs on the extracted core")
+    print("note: curves come from the model fitted at this corner to the extracted macro; the points "
+          "at tt are transistor runs on the extracted macro")
     return 0
 
 
@@ -124,9 +131,9 @@ def collect(records, two_tone, output, command):
         "=======",
         "",
         f"Written by ``tools/records.py --collect`` from the runs of ``{command}``. Curves and",
-        "intercepts come from the model fitted at each corner to the extracted core within fm_top;",
-        "the transistor points at tt are runs of the extracted core. The CSV files behind the plots",
-        "stay in the run folders under build/.",
+        "intercepts come from the model fitted at each corner to the extracted macro;",
+        "the transistor points and two-tone runs at tt are runs of the extracted macro. The CSV",
+        "files behind the plots stay in the run folders under build/.",
         "",
     ]
     failures = []
@@ -167,19 +174,37 @@ def collect(records, two_tone, output, command):
         for label, key in points:
             checks.append((label, f"{found['transistor_cg_' + key + '_db']:.2f}",
                            f"{found['model_err_' + key + '_db']:.2f}"))
-        lines += table("Transistor points at tt, extracted core", checks)
+        lines += table("Transistor points at tt, extracted macro", checks)
     except (OSError, bench.BenchError) as error:
         failures.append(f"tt: no transistor points ({error})")
 
     try:
         transistor = figures(os.path.join(two_tone, "post.log"), ["iip3_30dbm_dbm", "iip3_40dbm_dbm"])
         model = figures(os.path.join(records, "tt", "command.log"), ["iip3_30dbm_dbm", "iip3_dbm"])
-        intercepts = [("tone power", "transistors, extracted core (dBm)", "model (dBm)"),
+        intercepts = [("tone power", "transistors (dBm)", "model (dBm)"),
                       ("-30 dBm a tone", f"{transistor['iip3_30dbm_dbm']:.2f}", f"{model['iip3_30dbm_dbm']:.2f}"),
                       ("-40 dBm a tone", f"{transistor['iip3_40dbm_dbm']:.2f}", f"{model['iip3_dbm']:.2f}")]
         lines += table("Third-order intercept at tt, two tones 1 MHz apart", intercepts)
     except (OSError, bench.BenchError) as error:
         failures.append(f"tt: no two-tone comparison ({error})")
+
+    try:
+        keys = {1: ("iip3_40dbm_dbm", "iip3_dbm")}
+        keys.update({spacing: (f"iip3_40dbm_{spacing}mhz_dbm", f"iip3_{spacing}mhz_dbm") for spacing in SPACINGS[1:]})
+        transistor = figures(os.path.join(two_tone, "post.log"), [pair[0] for pair in keys.values()])
+        model = figures(os.path.join(records, "tt", "command.log"), [pair[1] for pair in keys.values()])
+        rows = [("spacing (MHz)", "transistors (dBm)", "model (dBm)", "model less transistors (dB)",
+                 f"within {INTERCEPT_WINDOW:g} dB")]
+        for spacing, (transistor_key, model_key) in keys.items():
+            difference = model[model_key] - transistor[transistor_key]
+            inside = abs(difference) <= INTERCEPT_WINDOW
+            rows.append((f"{spacing}", f"{transistor[transistor_key]:.2f}", f"{model[model_key]:.2f}",
+                         f"{difference:+.2f}", "yes" if inside else "no"))
+            if not inside:
+                failures.append(f"tt: the model reads {difference:+.2f} dB from the transistors at {spacing} MHz")
+        lines += table("Third-order intercept at tt against tone spacing, -40 dBm a tone", rows)
+    except (OSError, bench.BenchError) as error:
+        failures.append(f"tt: no two-tone spacing comparison ({error})")
 
     if failures:
         lines += ["Failures", "--------", ""] + [f"- {failure}" for failure in failures] + [""]
