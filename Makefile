@@ -34,12 +34,14 @@ layout: venv
 	python3 layout/fm_top.py
 
 # Magic's netlists of the core and the macro (the match runs first), their fingers folded back into
-# the schematic's devices
+# the schematic's devices. The macro keeps Magic's names (xcore_qap), which signoff gives a deck's probes
+# (xdut.xcore.qap) once the macro is extracted; the core's inner names get their dots back, because
+# the decks reach them through the schematic fm_top in signoff/fm_core.toml.
 pex: layout
 	signoff extract -D folded= signoff/fm_core.toml fm_core
 	python3 tools/fold.py build/extracted/fm_core.spice build/pex/fm_core.spice --schematic cells/fm_core.spice --cell fm_core
 	signoff extract -D folded= signoff/fm_top.toml fm_top
-	python3 tools/fold.py build/extracted/fm_top.spice build/pex/fm_top.spice --schematic cells/fm_top.spice --cell fm_top
+	python3 tools/fold.py build/extracted/fm_top.spice build/pex/fm_top.spice
 
 # the macro's LEF abstract, written by Magic from its GDS
 lef: layout

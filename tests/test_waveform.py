@@ -86,6 +86,27 @@ class WrittenFileTest(unittest.TestCase):
         path.write_bytes(("\n".join(lines) + "\n").encode(encoding))
         return path
 
+    def test_extracted_spelling(self):
+        header = " time v(xdut.xcore_xloa_vbl) v(xdut.ifp_i)"
+        rows = [header] + [f" {index}e-9 {index}.5 {index}.25" for index in range(20)]
+        path = self.write(rows)
+        _, vectors = waveform.load(path, ["v(xdut.xcore.xloa.vbl)", "v(xdut.ifp_i)"])
+        self.assertEqual(vectors["v(xdut.xcore.xloa.vbl)"][3], 3.5)
+        self.assertEqual(vectors["v(xdut.ifp_i)"][3], 3.25)
+        # a net of the top level with an underscore is not taken for an inner one
+        with self.assertRaises(WaveformError):
+            waveform.load(path, ["v(xdut.ifp.i)"])
+
+    def test_both_spellings_are_a_duplicate(self):
+        rows = [" time v(xdut.xcore.qap) v(xdut.xcore_qap)"] + [f" {index}e-9 1 2" for index in range(20)]
+        path = self.write(rows)
+        with self.assertRaisesRegex(WaveformError, r"appears 2 times"):
+            waveform.load(path, ["v(xdut.xcore.qap)"])
+
+    def test_flat_names(self):
+        self.assertEqual(waveform.flat_names("v(xdut.xcore.xloa.vbl) v(xdut.ifp_i) v(xcore.csp)"),
+                         "v(xdut.xcore_xloa_vbl) v(xdut.ifp_i) v(xcore.csp)")
+
     def test_duplicate_vector(self):
         path = self.write([" time v(a) V(A)"] + self.rows[1:])
         with self.assertRaisesRegex(WaveformError, r"wave\.txt: vector 'v\(a\)' appears 2 times in header"):

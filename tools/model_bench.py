@@ -17,13 +17,13 @@ try:
     from . import model_fit as fit
     from .figures import if_and_rf
     from .tones import dc, tone
-    from .waveform import WaveformError, load
+    from .waveform import WaveformError, flat_names, load
 except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import model_fit as fit
     from figures import if_and_rf
     from tones import dc, tone
-    from waveform import WaveformError, load
+    from waveform import WaveformError, flat_names, load
 
 F_RF = 2.400e9
 F_LO = 2.390e9
@@ -86,9 +86,18 @@ def ngspice(folder, name, text):
     return output
 
 
-def deck(template, values, includes):
+def is_flat(netlist):
+    """Whether the corner's netlist holds the macro extracted, with no subcircuit of its children."""
+    with open(netlist, encoding="utf-8", errors="replace") as stream:
+        text = stream.read().lower()
+    if ".subckt fm_top" not in text:
+        raise BenchError(f"{netlist} holds no fm_top")
+    return ".subckt fm_core" not in text
+
+
+def deck(template, values, includes, flat=False):
     """A deck from a template of benches/model, its @NAME@ fields filled and the includes placed
-    under its title line."""
+    under its title line; flat gives the probes the extracted macro's names."""
     with open(os.path.join(DECKS, template), encoding="ascii") as stream:
         lines = stream.read().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
@@ -98,7 +107,7 @@ def deck(template, values, includes):
     if left:
         raise BenchError(f"{template}: no value for {', '.join(left)}")
     head = "".join(f".include {path}\n" for path in includes)
-    return f"{title}\n{head}{body}\n"
+    return f"{title}\n{head}{flat_names(body) if flat else body}\n"
 
 
 def printed(log, key, count=None):
@@ -138,9 +147,9 @@ def sweep(path, names):
     return columns
 
 
-def fit_top(folder, includes):
+def fit_top(folder, includes, flat):
     """fm_top with the LO on: operating point, LO amplitudes, and the RF coupling at rest."""
-    log = ngspice(folder, "fit_top", deck("fit_top.sp", {"PLO": P_LO}, includes))
+    log = ngspice(folder, "fit_top", deck("fit_top.sp", {"PLO": P_LO}, includes, flat))
     nodes = ["v(lop)", "v(lon)", "v(ifp)", "v(ifn)", "v(xdut.lgp)", "v(xdut.lgn)", "v(xdut.gp)",
              "v(xdut.gn)", "v(xdut.xcore.qap)", "v(xdut.xcore.qan)", "v(xdut.xcore.qbp)",
              "v(xdut.xcore.qbn)", "v(xdut.vbp_tail0)", "v(xdut.vbp_tail)", "v(xdut.vbp_casc)",
@@ -161,14 +170,17 @@ def fit_top(folder, includes):
     point["lo_stage_in"] = amplitude("v(xdut.lgp)", "v(xdut.lgn)")
     point["lo_quad"] = min(amplitude("v(xdut.xcore.qap)", "v(xdut.xcore.qan)"),
                            amplitude("v(xdut.xcore.qbp)", "v(xdut.xcore.qbn)"))
+    point["quad_gate"] = sum(mean(f"v(xdut.xcore.q{side})") for side in ("ap", "an", "bp", "bn")) / 4
     point["k_rf"] = value(log, "k_rf")
     return point
 
 
-def fit_leaves(folder, includes, vdd, point, r_dc):
-    """IF load and followers, from nodes of the macro with the LO at rest: a differential test current
-    into the IF nodes gives their impedance, its pole and the followers' gain."""
-    log = ngspice(folder, "fit_leaves", deck("fit_leaves.sp", {}, includes))
+def fit_leaves(folder, includes, flat, vdd, point, r_dc):
+    """IF load and followers, from nodes of the macro with the quad held steered: a differential test
+    current into the IF nodes gives their impedance, its pole and the followers' gain."""
+    swing = point["lo_quad"] / 2
+    values = {"QHIGH": point["quad_gate"] + swing, "QLOW": point["quad_gate"] - swing}
+    log = ngspice(folder, "fit_leaves", deck("fit_leaves.sp", values, includes, flat))
     return {"r_dc": r_dc, "iq": (vdd - (point["ifp_i"] + point["ifn_i"]) / 2) / r_dc,
             "r_if": value(log, "z_lf"), "if_pole": value(log, "if_pole"), "a_f": value(log, "a_f")}
 
@@ -270,9 +282,10 @@ def fit_corner(folder, header, netlist, vdd):
         raise BenchError("build/model/fallow_mixer.osdi is missing (make model)")
     if not os.path.isfile(CORE):
         raise BenchError("build/pex/fm_core.spice is missing (make pex)")
-    point = fit_top(folder, [header, netlist])
+    flat = is_flat(netlist)
+    point = fit_top(folder, [header, netlist], flat)
     r_dc = load_resistance(folder, [header, CORE], vdd, point)
-    leaves = fit_leaves(folder, [header, netlist], vdd, point, r_dc)
+    leaves = fit_leaves(folder, [header, netlist], flat, vdd, point, r_dc)
     core = fit_core(folder, [header, CORE], vdd, point, leaves)
     core["loop_bw"] = loop_crossover(folder, header, netlist)
     values = parameters(point, leaves, core)
@@ -299,9 +312,10 @@ def model_card(values):
     return " ".join(f"{name}={number:.9g}" for name, number in values.items())
 
 
-def bench_deck(folder, name, includes, changes=None):
+def bench_deck(folder, name, includes, changes=None, flat=False):
     """Run one of the project's plain benches on the corner's netlist, its own includes of the cells
-    replaced by the netlist's, and each line of changes replaced as given."""
+    replaced by the netlist's, and each line of changes replaced as given; flat gives the probes the
+    extracted macro's names."""
     with open(os.path.join(ROOT, "benches", name + ".sp"), encoding="ascii") as stream:
         text = stream.read()
     for old, new in (changes or {}).items():
@@ -311,7 +325,8 @@ def bench_deck(folder, name, includes, changes=None):
     lines = text.splitlines()
     kept = [line for line in lines[1:] if not line.lower().startswith(".include $root/cells/")]
     head = "".join(f".include {path}\n" for path in includes)
-    return ngspice(folder, name, f"{lines[0]}\n{head}" + "\n".join(kept) + "\n")
+    body = "\n".join(kept) + "\n"
+    return ngspice(folder, name, f"{lines[0]}\n{head}" + (flat_names(body) if flat else body))
 
 
 def gains(folder, files, start):
@@ -324,9 +339,9 @@ def gains(folder, files, start):
     return found
 
 
-def transistor_conv(folder, includes):
+def transistor_conv(folder, includes, flat):
     """The conv bench's deck on the corner's netlist, at -40 and -30 dBm."""
-    bench_deck(folder, "conv", includes)
+    bench_deck(folder, "conv", includes, flat=flat)
     return gains(folder, ["conv.txt", "conv30.txt"], 650e-9)
 
 
@@ -365,7 +380,7 @@ def main():
     try:
         point, leaves, core, values = fit_corner(folder, header, netlist, vdd)
         card = model_card(values)
-        transistor = transistor_conv(folder, [header, netlist])
+        transistor = transistor_conv(folder, [header, netlist], is_flat(netlist))
         model = model_conv(folder, card)
         iip3 = model_two_tone(folder, card)
     except (BenchError, WaveformError, fit.FitError, OSError, ValueError) as error:

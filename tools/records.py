@@ -47,7 +47,7 @@ def model_gain(folder, card, prf_dbm, plo_dbm):
 def transistor_gain(folder, includes, prf_dbm, plo_dbm):
     """The conv bench's deck at other powers; its second analysis, at -30 dBm, is not used."""
     powers = {".param prf=1e-7 plo=1e-4": f".param prf={watts(prf_dbm):.6g} plo={watts(plo_dbm):.6g}"}
-    bench.bench_deck(folder, "conv", includes, powers)
+    bench.bench_deck(folder, "conv", includes, powers, flat=bench.is_flat(includes[1]))
     return bench.gains(folder, ["conv.txt"], 650e-9)[0]
 
 

@@ -14,6 +14,12 @@ class WaveformError(ValueError):
     pass
 
 
+def flat_names(text):
+    """Probes of the testbench's fm_top instance as an extracted netlist names them: xdut.xcore.qap is
+    xdut.xcore_qap there, and signoff writes them so into a plain deck."""
+    return re.sub(r"(?<![\w.])(xdut\.)((?:x\w*\.)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
+
+
 def _number(token):
     if NUMBER.fullmatch(token):
         value = float(token)
@@ -42,8 +48,9 @@ def _read_lines(path):
 
 
 def load(path, names, scale="time"):
-    """Return (scale, {name: values}) for the vectors asked for, matched case-insensitively. The scale
-    is the first column, time for a transient or v-sweep for a DC sweep, and must rise."""
+    """Return (scale, {name: values}) for the vectors asked for, matched case-insensitively and in
+    either the schematic's or the extracted macro's spelling. The scale is the first column, time for a
+    transient or v-sweep for a DC sweep, and must rise."""
     if isinstance(names, str):
         names = [names]
     names = list(names)
@@ -64,7 +71,8 @@ def load(path, names, scale="time"):
     folded = [token.lower() for token in header]
     columns = {}
     for name in names:
-        matches = [index for index, token in enumerate(folded) if token == name.lower()]
+        spellings = {name.lower(), flat_names(name).lower()}
+        matches = [index for index, token in enumerate(folded) if token in spellings]
         if not matches:
             raise WaveformError(f"{path}: no vector {name!r} in header ({' '.join(header)})")
         if len(matches) > 1:
