@@ -69,11 +69,14 @@ def draw(layout):
         top = plate.terminal("top")
         reach = (um(top.right) - 0.5, x2) if index == 0 else (x1, um(top.left) + 0.5)
         sheet.rect("m4", reach[0], y1 + 0.2, reach[1], y2 - 0.2)
+        # down onto the plate where its top edge is lower than the head
+        edge = reach[0] if index == 0 else reach[1] - 1.0
+        sheet.rect("m4", edge, min(y1 + 0.2, um(top.top) - 1.0), edge + 1.0, y2 - 0.2)
 
         # top plate out to the upper edge in metal 3
         left, right = (OUT_X, OUT_X + 1.0) if index == 0 else flipped(OUT_X, OUT_X + 1.0)
         low = um(plate.terminal("bottom").top) + PLATE_CLEAR
-        sheet.rect("m4", left, low - 2.0, right, low + 0.8)
+        sheet.rect("m4", min(left, um(top.right) - 1.0), um(top.top) - 1.0, max(right, um(top.left) + 1.0), low + 0.8)
         stack(sheet, left, low, right, low + 0.8, "m3", "m4")
         sheet.rect("m3", left, low, right, HEIGHT)
         sheet.label(output, "m3", box(left, low, right, HEIGHT))
