@@ -109,6 +109,12 @@ records: pex model
 		--two-tone build/records/two_tone/spec/two_tone/tt || status=1; \
 	exit $$status
 
+# port impedances at every corner on the extracted macro, for the datasheet (doc/datasheet_ports.rst)
+.PHONY: ports
+ports: pex
+	signoff sim signoff/fallow_mixer.toml ports --corner $(RECORD_CORNERS) -j $(JOBS) --out build/ports
+	python3 tools/datasheet.py --ports build/ports/spec/ports --run "make ports" --write doc/datasheet_ports.rst
+
 # datasheet plots (doc/*.png) from the records and a sign-off run, outside CI, in a venv with matplotlib
 PLOT_VENV := build/plot-venv
 

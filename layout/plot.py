@@ -46,7 +46,9 @@ def main(cell):
         note.fmt, note.fmt_x, note.fmt_y = name, "", ""
         view.insert_annotation(note)
 
-    area = top.dbbox().enlarged(2, 2)
+    # room above the frame for the names along the upper edge
+    frame = top.dbbox()
+    area = type(frame)(frame.left - 2, frame.bottom - 2, frame.right + 2, frame.top + 6)
     view.zoom_box(area)
     image = os.path.join(ROOT, "doc", cell + "_layout.png")
     view.save_image(image, WIDTH, round(WIDTH * area.height() / area.width()))

@@ -1,4 +1,5 @@
-"""The datasheet's table of every row at every corner, from a sign-off run's values.csv."""
+"""The datasheet's table of every row at every corner, from a sign-off run's values.csv, and its table of
+port impedances from the ports bench's runs."""
 
 import argparse
 import csv
@@ -78,18 +79,64 @@ def table(values, rows, corners, run):
     return lines
 
 
+# port, frequency and the ports bench's figures for the real and imaginary part
+PORTS = [("RF input, rfp to rfn", 2.400e9, "z_rf"), ("LO input, lop to lon", 2.390e9, "z_lo"),
+         ("IF output, ifp to ifn", 10e6, "z_if")]
+
+
+def printed(path, name):
+    """The last 'name = number' of a run's log."""
+    found = None
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        for line in stream:
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip() == name:
+                try:
+                    found = float(parts[1].split()[0])
+                except (ValueError, IndexError) as error:
+                    raise TableError(f"{path}: cannot read {line.strip()!r}") from error
+    if found is None or not math.isfinite(found):
+        raise TableError(f"{path}: no figure {name}")
+    return found
+
+
+def ports_table(folder, corners):
+    """Series and parallel forms of each port's differential impedance at every corner."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - port", "     - corner",
+             "     - series (ohm)", "     - parallel"]
+    for label, frequency, key in PORTS:
+        for corner in corners:
+            log = os.path.join(folder, corner, "run.log")
+            z = complex(printed(log, f"{key}_re_ohm"), printed(log, f"{key}_im_ohm"))
+            y = 1 / z
+            sign = "+" if z.imag >= 0 else "-"
+            capacitance = y.imag / (2 * math.pi * frequency)
+            lines += [f"   * - {label}, {frequency / 1e9:g} GHz" if frequency >= 1e9 else
+                      f"   * - {label}, {frequency / 1e6:g} MHz",
+                      f"     - {corner}", f"     - {z.real:.1f} {sign} j{abs(z.imag):.1f}",
+                      f"     - {1 / y.real:.4g} ohm with {capacitance * 1e15:.1f} fF"]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="values.csv of a sign-off run of signoff/fallow_mixer.toml")
+    parser.add_argument("values", nargs="?", help="values.csv of a sign-off run of signoff/fallow_mixer.toml")
+    parser.add_argument("--ports", metavar="FOLDER", help="the ports bench's run folder, one folder a corner")
     parser.add_argument("--run", required=True, help="the command that made the run, for the caption")
     parser.add_argument("--write", default="doc/datasheet_table.rst")
     arguments = parser.parse_args()
+    if bool(arguments.values) == bool(arguments.ports):
+        parser.error("give a values.csv or --ports, not both")
     try:
-        values = read_values(arguments.values)
-        rows = rows_of(LIMITS) + rows_of(CONFIG)
         corners = corners_of([LIMITS, CONFIG])
-        lines = [f".. Written by tools/datasheet.py from the values.csv of ``{arguments.run}``.", ""]
-        lines += table(values, rows, corners, arguments.values)
+        if arguments.ports:
+            lines = [f".. Written by tools/datasheet.py from the runs of ``{arguments.run}``.", ""]
+            lines += ports_table(arguments.ports, corners)
+        else:
+            values = read_values(arguments.values)
+            rows = rows_of(LIMITS) + rows_of(CONFIG)
+            lines = [f".. Written by tools/datasheet.py from the values.csv of ``{arguments.run}``.", ""]
+            lines += table(values, rows, corners, arguments.values)
     except (OSError, TableError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
