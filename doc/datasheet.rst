@@ -4,25 +4,26 @@ fallow-mixer datasheet
 fallow-mixer is a 2.4 GHz double-balanced downconversion mixer, a hard macro for SKY130, for a
 low-power ISM receiver that power-gates its front end between packets. It takes RF at 2.400 GHz and
 an LO at 2.390 GHz, available at -10 dBm from 100 ohm, and gives a 10 MHz differential IF that drives
-2 pF on each pin. It runs from 1.7 to 1.9 V over -40 to 85 C and draws 3.40 mA at tt, and at most
-0.21 uA when powered down at 85 C (the release run, extracted core).
+2 pF on each pin. It runs from 1.7 to 1.9 V over -40 to 85 C and draws 3.39 mA at tt, and at most
+0.20 uA when powered down at 85 C (the release run, extracted macro).
 
 The mixer is a Gilbert cell with current bleeding. Each side of the NMOS transconductor (1.0 mA a
 side) has its own class-A LO amplifier, a PMOS pair with res_high_po loads whose tail current
 returns through an lvt PMOS cascode into that side's transconductor drain. Most of the
 transconductor's current is bled this way, so the switching quad carries only 0.16 mA a side and
 the 2.18 kohm IF loads keep a high resistance. The LO stage lifts the -10 dBm LO to 0.33 V peak
-differential at the quad gates at tt (the model bench's fit run in the release run, extracted core),
+differential at the quad gates at tt (the model bench's fit run in the release run, extracted macro),
 so the quad switches hard. The quad current is the small difference
 of two large currents, so a common-mode loop senses the IF common mode against a replica of the
 IF load and trims the bleed. Source followers buffer the IF outputs.
 
-The core (transconductor, quad, both LO stages and the IF loads) is drawn by a klayout.db script
-and measures 162 x 66.7 um (10,807 um2). Every figure below comes from runs with that core
-extracted from its layout, with the other blocks as schematics, unless it says otherwise.
+The macro is drawn by klayout.db scripts and measures 200 x 162 um (32,400 um2), with the core
+(transconductor, quad, both LO stages and the IF loads) in its middle and the input couplings,
+followers, bias and common-mode loop around it. Every figure below comes from runs of the whole
+macro extracted from its layout, unless it says otherwise.
 
-.. image:: fm_core_layout.png
-   :alt: fm_core as drawn
+.. image:: fm_top_layout.png
+   :alt: fm_top as drawn
 
 Pins
 ----
@@ -35,7 +36,7 @@ Pins
      - function
    * - vdd, vss
      - supply
-     - 1.7 to 1.9 V
+     - 1.7 to 1.9 V, metal 4 straps across the macro
    * - rfp, rfn
      - input
      - RF at 2.40 GHz, AC-coupled inside
@@ -80,14 +81,24 @@ Performance
 -----------
 
 The table gives every row of the specification and the project's own rows at every corner where
-it is judged, from the release run ``signoff run --release signoff/fallow_mixer.toml``. The core
-is extracted (Magic's netlist with its fingers folded back, every capacitor kept). For a row with
+it is judged, from the release run ``signoff run --release signoff/fallow_mixer.toml``. The whole
+macro is extracted (Magic's netlist with its fingers folded back, every capacitor kept). For a row with
 mismatch samples the typical column is the mean over the samples, otherwise the three columns hold
 the one figure. The rows model_agreement and iip3 come from the model fitted at that corner
 (see "Model"). nf_dsb is an estimate from .noise at the balanced switching point, because ngspice
 has no periodic noise analysis.
 
 .. include:: datasheet_table.rst
+
+Port impedances
+---------------
+
+The differential impedance of each port with the LO at rest and pd low, on the extracted macro,
+from the ports bench at every corner (``make ports``). The RF and LO inputs are given at their
+frequencies, the IF output at 10 MHz without its 2 pF loads. The parallel form is the resistance
+and capacitance that give the same admittance.
+
+.. include:: datasheet_ports.rst
 
 The model's figures against a transistor conv run at every corner are in the README's results.
 The records too long for CI, the model's gain against LO and RF power at every corner with
@@ -100,8 +111,8 @@ Curves
    :alt: conversion gain against LO power
 
 Conversion gain against the available LO power, RF at -40 dBm. The lines come from the model
-fitted at each corner to the extracted core, and the markers from transistor runs of the extracted
-core at tt (``make records``).
+fitted at each corner to the extracted macro, and the markers from transistor runs of the extracted
+macro at tt (``make records``).
 
 .. image:: gain_vs_rf.png
    :alt: conversion gain against RF power
@@ -113,12 +124,12 @@ The lines come from the model and the markers from transistor runs at tt (``make
    :alt: IF offset of the mismatch runs
 
 IF DC offset with the LO applied and no RF, untrimmed, over the 90 mismatch runs at tt, ss and ff
-on the extracted core (the release run).
+on the extracted macro (the release run).
 
 .. image:: wake.png
    :alt: wake-up traces
 
-Wake-up at tt on the extracted core (the release run). pd falls at 1 us, and the IF common mode,
+Wake-up at tt on the extracted macro (the release run). pd falls at 1 us, and the IF common mode,
 both at the internal IF nodes and at the output pins, settles with the bias lines behind it.
 
 Model
@@ -134,6 +145,6 @@ integrator stands for the common-mode loop, which holds the mean quad current. T
 tanh limiter with one pole, the quad commutes with a tanh of the gate voltage, and the IF load has
 its pole before the follower's gain.
 
-The model bench (``tools/model_bench.py``) fits it at each corner from runs of the extracted core
-inside fm_top and of the schematic leaves (design notes, "Model"), and compares it with a
-transistor conv run. The fitted parameters stay in the run folder.
+The model bench (``tools/model_bench.py``) fits it at each corner from runs of the extracted macro
+and of the core's own extraction (design notes, "Model"), and compares it with a transistor conv
+run on the extracted macro. The fitted parameters stay in the run folder.

@@ -362,7 +362,10 @@ Model
 -----
 
 The model (``model/fallow_mixer.va``) is fitted at each corner by the model bench
-(``tools/model_bench.py``) from runs of the extracted core. One run of fm_top with the LO on and no
+(``tools/model_bench.py``). This section first described the fit on the release with only the core
+drawn; with the whole macro drawn the bench runs the extracted macro where the text below says
+fm_top, and the core's own folded extraction (build/pex/fm_core.spice) where it runs the core
+alone. One run of fm_top with the LO on and no
 RF gives the operating point, the LO amplitudes at the stage input and at the quad gates, and, from
 an AC run at rest, the RF coupling. Then the extracted core runs alone with its ports held at that
 operating point, so that the IF ports' sources read the quad's current. A DC sweep of one gate with
@@ -370,9 +373,10 @@ the quad steered gives the transconductor's gm, g2 and g3 and the quad pair's cu
 source. Small-signal runs at 2.4 GHz at 32 gate steps give the share of RF current that reaches the
 quad against the quad current, and at 41 static LO steps over the LO's swing give the share that
 the commutation sees over an LO cycle. A DC sweep of the LO steering gives the LO stage's limiter
-and the quad's switching voltage. The IF load, its pole and the follower come from a run of the
-leaves (fm_ifload, fm_cmfb's sense resistors and fm_ifbuf), and the loop's crossover from the stab
-bench. At tt the fit reads gm 12.1 mS, a share of 0.553 over the LO cycle at 0.163 mA of quad
+and the quad's switching voltage. The IF load, its pole and the follower come from a test current
+into the macro's inner IF nodes with the quad held steered (see "IF load read with the LO at
+rest"), R_IF at its operating point from the core with its current sources off, and the loop's
+crossover from the stability bench. At tt the fit reads gm 12.1 mS, a share of 0.553 over the LO cycle at 0.163 mA of quad
 current, 158 fF at the drain node, and a 4.84 MHz loop (model bench in ``signoff run --release
 signoff/fallow_mixer.toml``, extracted core).
 
@@ -406,9 +410,9 @@ the loop in the model as an integrator at the stab bench's crossover, the model 
 at tt and the gain at -20 dBm is 13.9 dB against the transistors' 14.4 dB (``make records``, model
 fitted to the extracted core, transistor points on the extracted core).
 
-The intercept is set by that loop. A model run at tt with loop_bw set to 100 kHz reads about -10
-dBm, but the loop must settle in well under 2 us for the wake-up row, so the stretch row iip3 stays
-unmet at this quad current.
+The release's notes went on to say that the loop sets the intercept. The runs in "The intercept
+and the common-mode loop" below show that it lowers it by about 2 dB, and that the intercept
+without it is about -11 dBm.
 
 Planted fault that stopped the model bench
 ------------------------------------------
@@ -481,4 +485,54 @@ LVS of the patched macro failed with gp, gn, lgp and lgn split (``make pex`` on 
 because the output strip and the bias resistor's metal 4 reached the plate at fixed places that a
 smaller plate no longer covers. Both routes now end on the plate's own top edge. With the full
 plate the drawn metal is the same as before (an XOR of the two fm_acin GDS files is empty).
+
+The intercept and the common-mode loop
+--------------------------------------
+
+Transistor two-tone runs of the extracted macro at tt, the tones at -40 dBm each (``make records``),
+read these intercepts and third-order products:
+
+=============== ================= ===================== =====================
+spacing (MHz)   IIP3 (dBm)        lower product (dBc)   upper product (dBc)
+=============== ================= ===================== =====================
+1               -12.63            -55.91                -54.74
+3               -12.91            -57.58                -54.18
+6               -12.71            -60.32                -54.58
+1, loop held    -10.96            -58.27                -58.09
+6, loop held    -10.97            -58.33                -58.06
+=============== ================= ===================== =====================
+
+The last two rows hold the loop still with 1 uF from vbp_tail to vdd (a copy of the records'
+two-tone deck at tt with that capacitor added and only the -40 dBm runs at 1 and 6 MHz, run with
+ngspice on the macro's folded netlist). With the loop held the products are equal and do not move
+with the spacing, so the static intercept is -11.0 dBm. With the loop running, the upper product
+rises by about 3.5 dB at every spacing while the lower one falls from -55.9 to -60.3 dBc. A loop
+term in quadrature with the static third-order term, with a first-order response at the loop's
+4.6 MHz crossover, behaves like this, and it keeps the intercept, which the larger product sets,
+within 0.3 dB from 1 to 6 MHz. The loop therefore takes part at every spacing and lowers the
+intercept by about 2 dB, but it does not set it: without it the stretch row's -10 dBm is still
+missed by 1 dB.
+
+The model reads -13.52, -13.13 and -12.19 dBm at 1, 3 and 6 MHz, within 1 dB of the transistors
+at each spacing (-0.89, -0.22 and +0.52 dB, ``make records``), and -9.27 dBm with its loop held
+(loop_bw 1 kHz, the records' tt card run through the model bench's two-tone deck). Its static part
+is 1.7 dB too high and its loop term larger than the transistors', so its intercept moves by
+1.3 dB over the spacings where the transistors' moves by 0.3 dB. Three fits of the static
+nonlinearity were tried on the same card, each a model run at 1 and 6 MHz and held:
+
+=========================================== =========== =========== =========== =================
+change                                      1 MHz (dBm) 6 MHz (dBm) held (dBm)  gain at -40 dBm
+=========================================== =========== =========== =========== =================
+as fitted                                   -13.52      -12.19      -9.27       15.68 dB
+transconductor g3 doubled                   -13.98      -12.78      -10.39      15.68 dB
+drain node at the steered fit (194 fF)      -12.84      -11.46      -7.55       14.65 dB
+quad floor sharper (quad_vk 25 mV)          -13.26      -12.02      -9.64       16.20 dB
+=========================================== =========== =========== =========== =================
+
+A stronger static term brings the held intercept toward the transistors' but moves the 1 MHz
+figure further away, because the loop term stays too large, and the other two changes move the
+gain by 0.5 to 1 dB. The loop term scales with the even-order current that the transconductor
+sends into both sides and with the gain's sensitivity to the quad current, which the model takes
+from the DC fits as they are. The model is kept as fitted, since it reads within 1 dB at every
+spacing; a model whose loop term matched would need those two terms fitted from RF runs.
 

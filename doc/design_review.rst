@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was built, and a second review of the plan followed
-once the first cut was under way. Every finding that held is a row below, with what now covers
+once the first cut was under way. A third review covered the drawn macro and the quadrature pair. Every finding that held is a row below, with what now covers
 it. The figures come from schematic runs of the project's testbenches, named in each row. Rows
 that name ``signoff run`` were judged by the whole configuration at every corner and sample
 that the row gives.
@@ -73,10 +73,14 @@ First review
        a model without a floor on the quad current would print an IIP3 near -10 dBm.
      - conv also runs at -30 dBm and prints cg_30dbm_db. The model carries the transconductor
        drain node with the quad's current against it, which is zero only at cut-off, and the
-       common-mode loop. It reads IIP3 -13.5 dBm at tt against -12.6 dBm from a transistor
-       two-tone run, and the stretch row iip3 stays unmet (design notes, "Model").
+       common-mode loop. On the extracted macro at tt it reads IIP3 -13.52, -13.13 and -12.19 dBm
+       with the tones 1, 3 and 6 MHz apart, against -12.63, -12.91 and -12.71 dBm from transistor
+       two-tone runs (``make records``). The transistors' intercept with the loop held still is
+       about -11 dBm, so the row misses without the loop too, and the loop lowers it by about
+       2 dB (design notes, "The intercept and the common-mode loop"). The stretch row iip3 stays
+       unmet.
      - The model bench at -40 and -30 dBm at every corner in CI; ``make records``
-       (doc/records.rst) for the compression curve and the transistor two-tone run.
+       (doc/records.rst) for the compression curve and the transistor two-tone runs.
    * - R7
      - medium
      - Bias lines that set a current are amplified onto the IF common mode, so 200 ns lines with
@@ -272,4 +276,145 @@ These came from the model's own runs against the transistors while it was built.
        runs with ``--schematic``.
      - None. ``make op`` runs it with ``--schematic``, and no row uses it.
      - ``make op``.
+
+Review of the drawn macro and the quadrature pair
+-------------------------------------------------
+
+Q1 to Q4 and Q6 concern fm_iq, the quadrature pair, which is the plan's next step and is not built
+yet; each is listed here with the test that will cover it there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - Q1
+     - critical
+     - A 1.0 mA CML buffer puts only about 0.26 V on the LO stage gates through the 3 pF coupling
+       (about 0.30 pF a side), no more than -10 dBm gives the single mixer.
+     - Open, fm_iq is not built. The plan sizes each buffer near 1.5 mA or DC-couples it onto the
+       gates, with the current budget at 10.7 mA at tt.
+     - To come with fm_iq: the divider bench's LO amplitude at the stage gates at every corner, the
+       fm_iq gain rows and its supply current at tt.
+   * - Q2
+     - high
+     - A 1 degree one-sigma quadrature budget cannot hold a 2 degree worst-of-runs row.
+     - Open, fm_iq is not built. The plan holds 0.6 degrees one sigma and a clock pair of about
+       2 mV one sigma.
+     - To come with fm_iq: lo_quadrature and iq_phase_error over mismatch runs.
+   * - Q3
+     - high
+     - fm_iq misses its wake-up: vcm_lo biases twice the coupling capacitance, the buffers' outputs
+       jump at wake, and a free-running divider starts at an undefined time.
+     - Open, fm_iq is not built. The plan gives a stronger vcm_lo drive or DC-coupled buffers,
+       defined buffer outputs in power-down and a clamped latch output.
+     - To come with fm_iq: iq_wake_up at every corner with LO2 at its DC bias.
+   * - Q4
+     - high
+     - fm_iq's mismatch sets at three corners would take about 300 CPU-minutes in CI.
+     - Open for fm_iq. This stop keeps CI inside its budget and ``.ci/run`` now prints its wall and
+       CPU time (below).
+     - ``.ci/run``'s last line.
+   * - Q5
+     - high
+     - Once fm_top is the listed, drawn cell, the netlist holds one flat fm_top and no fm_core, so
+       the model bench's core fit has no subcircuit, and the schematic fm_top it included would sit
+       beside the extracted one.
+     - The core fits include the core's own folded extraction (build/pex/fm_core.spice, which
+       signoff/fm_core.toml signs off) by path. The top-level fit, the IF load, its pole and the
+       followers come from nodes of the extracted macro (a test current into its inner IF nodes
+       with the quad held steered), R_IF at its operating point from the core's extraction with its
+       current sources off, and the loop's crossover from the stability bench on the macro. The
+       schematic fm_top is no longer included. model_agreement reads -0.29 dB at tt.
+     - model_agreement in ``signoff run signoff/fallow_mixer.toml`` with the macro extracted.
+   * - Q6
+     - medium
+     - The shared RF gates of fm_iq carry twice the transconductor's input capacitance, so fm_acin's
+       3 pF would lose about 1.2 dB.
+     - Open, fm_iq is not built. The plan gives the shared input a coupling cell of its own (about
+       3.6 pF) and keeps fm_acin as signed off.
+     - To come with fm_iq: its gain at every corner with the RF gate amplitude printed.
+   * - Q7
+     - medium
+     - The README, the design notes and R6 said that the loop, following the tones' beat, sets the
+       intercept, from runs that do not show it.
+     - Transistor two-tone runs at 1, 3 and 6 MHz spacing and runs with the loop held still were
+       made and the text now says what they show (design notes, "The intercept and the
+       common-mode loop"). With the loop held the transistors read -11.0 dBm
+       with equal products at 1 and 6 MHz, and the loop lowers the intercept by about 2 dB at every
+       spacing. The model reads within 1 dB at 1, 3 and 6 MHz (-0.89, -0.22 and +0.52 dB) and is
+       kept as fitted; three trial fits of its static nonlinearity are recorded in the notes.
+     - ``make records`` (doc/records.rst): transistor and model intercepts at 1, 3 and 6 MHz
+       spacing at tt, within 1 dB.
+
+Review of the release
+---------------------
+
+These came from a clean clone of the release run as a new user would, its CI run, and two-tone
+runs of the extracted core at other spacings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - E1
+     - high
+     - The README's first command, ``make sim``, stopped on a fresh clone with "there is no file
+       build/pex/fm_core.spice", and ``make layout`` needed a Python with klayout that only CI's
+       venv had.
+     - One ``make venv`` target builds build/venv (numpy, klayout) for make and CI alike, every
+       recipe has it first on its path, and sim depends on the layout, its extraction and the model.
+       ``.ci/run`` runs ``make sim`` before ``make test`` on its clean checkout.
+     - ``.ci/run`` on a clean clone.
+   * - E2
+     - medium
+     - The explanation of the intercept did not hold (Q7).
+     - See Q7.
+     - ``make records``.
+   * - E3
+     - medium
+     - The datasheet gave no port impedances for matching the LNA and the LO buffer.
+     - The ports bench prints the differential RF and LO input impedance at 2.4 GHz and the IF
+       output impedance at 10 MHz with the LO at rest, on the extracted macro; ``make ports``
+       writes them into the datasheet at every corner.
+     - ``make ports`` (doc/datasheet_ports.rst).
+
+Helpers' finds while drawing the leaves
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - H1
+     - high
+     - ``res_high_po()`` drew no contact in a strip of 0.69 um or less, and signoff's DRC and LVS
+       passed such a first cut of fm_bias.
+     - The function draws the kit's single centred slot there (design notes, "Resistor heads
+       without contacts passed DRC and LVS"). signoff/pending keeps the tool row
+       tool_resistor_contacts.
+     - tests/test_layout.py on the drawn macro.
+   * - H2
+     - low
+     - The plan asks each bias replica for the finger width of the device it copies. In the signed-off
+       fm_bias, five replicas (xpt0c, xpcm, xqgm with xnx, xpcas and xnbuf) have other finger widths
+       than the pair, quad, cascode and sinks they copy; xpt0 and xngm match.
+     - None at this stop. Their ratios were set by simulation on these sizes (design notes,
+       "Narrow-width devices read weak"), and every row holds on the extracted macro. The replicas
+       share the copied devices' orientation.
+     - The own rows on the extracted macro (``signoff run signoff/fallow_mixer.toml``).
 

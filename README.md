@@ -3,56 +3,71 @@
 fallow-mixer is a 2.4 GHz double-balanced downconversion mixer, a hard macro for SKY130 made for a
 low-power ISM receiver that power-gates its front end between packets. It takes RF at 2.400 GHz and
 an LO at 2.390 GHz and gives a 10 MHz differential IF. It runs from 1.7 to 1.9 V over -40 to 85 C
-and has a power-down pin.
+and has a power-down pin. The whole macro is drawn: 200 x 162 um (32,400 um2), with its pins on
+metal at the edges and vdd and vss straps on metal 4.
 
 ## Results
 
-This is the release: `signoff run --release` ends in SIGNOFF PASS on both configurations.
-`signoff/pending` holds one row, the stretch row iip3, which is unmet and gates nothing. The extracted column is `signoff run --release
-signoff/fallow_mixer.toml`, in which every row runs with fm_core extracted from the drawn layout
-(Magic's netlist through signoff, its gate fingers folded back into the schematic's devices and
-every capacitor kept, `make pex`). fm_acin, fm_ifbuf, fm_bias and fm_cmfb stay schematics with
-estimated wire loads, which is why signoff's own table says "met on the schematic". The schematic
-column is `make schematic`, the same testbenches, corners and seeds with the schematic core, run on
-the same circuit. Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high), ff (1.9 V,
-85 C, res and cap low), ss_hot (ss devices, 1.7 V, 85 C, res low, cap high) and ff_hot_reshigh (ff
-devices, 1.9 V, 85 C, res and cap high). Mismatch runs use 30 fixed seeds a corner.
+`signoff run --release` ends in SIGNOFF PASS on all three configurations. `signoff/pending` holds
+two own rows: the stretch row iip3, which is unmet and gates nothing, and a tool row for resistor
+contacts that signoff does not check (see "Extraction").
 
-| row | limit | schematic, worst | extracted, worst | extracted, range |
-|---|---|---|---|---|
-| conversion gain at tt alone (function_tt) | 8 dB or more | 16.74 dB | 15.96 dB | |
-| conversion gain, LO -10 dBm | 8 dB or more | 13.35 dB, ss_hot | 12.47 dB, ss_hot | 12.47 to 18.10 dB |
-| IF DC offset, LO applied, untrimmed | within 30 mV | -16.91 mV, ss sample 22 | -25.17 mV, ss sample 22 | -25.17 to 10.47 mV |
-| LO leakage at the RF port | -50 dBm or less | -77.55 dBm, tt sample 10 | -72.57 dBm, tt sample 22 | -129.6 to -72.57 dBm |
-| active supply current | 6.2 mA or less | 3.399 mA | 3.395 mA | |
-| power-down supply current at 85 C | 2 uA or less | 0.204 uA, ff_hot_reshigh | 0.205 uA, ff_hot_reshigh | 0.127 to 0.205 uA |
-| wake-up from enable | 2 us or less | 1.088 us, ff_hot_reshigh | 1.093 us, ff_hot_reshigh | 0.721 to 1.093 us |
-| common-mode loop phase margin | 60 degrees or more | 67.72 degrees, ff | 65.97 degrees, ff | 65.97 to 74.03 degrees |
-| model agreement at tt, model less transistors | within 1 dB | not run | -0.18 dB | |
-| DSB noise figure, estimate (stretch) | 14 dB or less | 13.26 dB, ff_hot_reshigh | 13.71 dB, ff_hot_reshigh | 9.48 to 13.71 dB |
-| IIP3 on the model (stretch, unmet) | -10 dBm or more | not run | -14.70 dBm, ss | -14.70 to -11.91 dBm |
-| common-mode loop error (own row) | within 30 mV | -20.59 mV, ss sample 6 | -16.44 mV, ss sample 9 | -16.44 to 9.45 mV |
-| lower IF output DC (own row) | 0.3 V or more | 0.453 V, ss sample 30 | 0.469 V, ss sample 25 | 0.469 to 0.815 V |
-| least tail source-drain voltage (own row) | 0.25 V or more | 0.298 V, ss sample 27 | 0.282 V, ss sample 27 | 0.282 to 0.438 V |
-| IF common-mode drift before the lo_only window closes (own row) | within 1 mV | -0.023 mV, ss sample 7 | -0.024 mV, ss sample 27 | |
-| IF common-mode drift before the conv window closes (own row) | within 1 mV | -0.006 mV, ss | -0.006 mV, ss | |
+Every row runs on the whole macro extracted: Magic's netlist of `build/gds/fm_top.gds` through
+signoff, its gate fingers folded back into the schematic's devices and every capacitor kept
+(`make pex`). That is the first column, from `signoff run --release signoff/fallow_mixer.toml` at
+this release. The second column is the previous release (commit aab1d0c), in which only the core
+was drawn and extracted and fm_acin, fm_ifbuf, fm_bias and fm_cmfb were schematics with estimated
+wire loads. The schematic column is `make schematic`, the same testbenches, corners and seeds on
+the schematic fm_top with no wire loads. Corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and
+cap high), ff (1.9 V, 85 C, res and cap low), ss_hot (ss devices, 1.7 V, 85 C, res low, cap high)
+and ff_hot_reshigh (ff devices, 1.9 V, 85 C, res and cap high). Mismatch runs use 30 fixed seeds a
+corner.
 
-The model rows come from the Verilog-A model fitted at each corner to the extracted core (the
-model bench), so the schematic column has none. The stretch row iip3 is unmet at every corner and
-gates nothing. The model reads -13.5 dBm at tt and a transistor two-tone run of the extracted core
-reads -12.6 dBm (`make records`, `doc/records.rst`). The intercept is set by the common-mode loop,
-which follows the two tones' 1 MHz beat and must stay fast for the wake-up row (design notes,
-"Model"). The model against a transistor conv run on the same netlist, from the release run:
+| row | limit | macro extracted, worst | core extracted, worst | schematic, worst | macro extracted, range |
+|---|---|---|---|---|---|
+| conversion gain at tt alone (function_tt) | 8 dB or more | 15.98 dB | 15.96 dB | SCH_FUNCTION | |
+| conversion gain, LO -10 dBm | 8 dB or more | 12.47 dB, ss_hot | 12.47 dB, ss_hot | SCH_GAIN | 12.47 to 18.11 dB |
+| IF DC offset, LO applied, untrimmed | within 30 mV | -19.42 mV, ss sample 30 | -25.17 mV, ss sample 22 | SCH_OFFSET | -19.42 to 14.65 mV |
+| LO leakage at the RF port | -50 dBm or less | -75.18 dBm, tt sample 30 | -72.57 dBm, tt sample 22 | SCH_LEAK | -117.1 to -75.18 dBm |
+| active supply current | 6.2 mA or less | 3.395 mA | 3.395 mA | SCH_IDD | |
+| power-down supply current at 85 C | 2 uA or less | 0.204 uA, ff_hot_reshigh | 0.205 uA, ff_hot_reshigh | SCH_PD | 0.127 to 0.204 uA |
+| wake-up from enable | 2 us or less | 1.140 us, ff_hot_reshigh | 1.093 us, ff_hot_reshigh | SCH_WAKE | 0.761 to 1.140 us |
+| common-mode loop phase margin | 60 degrees or more | 65.33 degrees, ff | 65.97 degrees, ff | SCH_PM | 65.33 to 73.24 degrees |
+| model agreement at tt, model less transistors | within 1 dB | -0.29 dB | -0.18 dB | not run | |
+| DSB noise figure, estimate (stretch) | 14 dB or less | 13.73 dB, ff_hot_reshigh | 13.71 dB, ff_hot_reshigh | SCH_NF | 9.49 to 13.73 dB |
+| IIP3 on the model (stretch, unmet) | -10 dBm or more | -14.73 dBm, ss | -14.70 dBm, ss | not run | -14.73 to -11.92 dBm |
+| common-mode loop error (own row) | within 30 mV | -14.08 mV, ss sample 6 | -16.44 mV, ss sample 9 | SCH_LOOP | -14.08 to 10.69 mV |
+| lower IF output DC (own row) | 0.3 V or more | 0.462 V, ss sample 29 | 0.469 V, ss sample 25 | SCH_OUTDC | 0.462 to 0.811 V |
+| least tail source-drain voltage (own row) | 0.25 V or more | 0.287 V, ss sample 7 | 0.282 V, ss sample 27 | SCH_TAIL | 0.287 to 0.446 V |
+| IF common-mode drift before the lo_only window closes (own row) | within 1 mV | -0.046 mV, ss sample 7 | -0.024 mV, ss sample 27 | SCH_DRIFT | |
+| IF common-mode drift before the conv window closes (own row) | within 1 mV | -0.006 mV, ss | -0.006 mV, ss | SCH_DRIFTC | |
+
+Drawing and extracting the four leaves moves the gain by +0.02, +0.01, +0.02, 0.00 and +0.01 dB at
+tt, ss, ff, ss_hot and ff_hot_reshigh against the core-only release, inside the 0.3 dB budget, and
+`signoff run signoff/fm_top.toml` reads the same gains in its row macro_conv_gain. The offset and
+leakage extremes move because every device of the leaves now draws its own mismatch under the
+extracted names. The model rows come from the Verilog-A model fitted at each corner to the
+extracted macro and to the core's own extraction (the model bench), so the schematic column has
+none. The model against a transistor conv run on the same netlist, from the release run:
 
 | corner | transistors, -40 dBm | model, -40 dBm | difference | difference at -30 dBm | model IIP3 |
 |---|---|---|---|---|---|
-| tt | 15.96 dB | 15.79 dB | -0.18 dB | -0.21 dB | -13.49 dBm |
-| ss | 18.10 dB | 18.45 dB | 0.35 dB | 0.35 dB | -14.70 dBm |
-| ff | 12.86 dB | 12.82 dB | -0.05 dB | -0.07 dB | -12.79 dBm |
-| ss_hot | 12.47 dB | 12.47 dB | 0.00 dB | -0.01 dB | -11.91 dBm |
-| ff_hot_reshigh | 14.77 dB | 14.56 dB | -0.22 dB | -0.21 dB | -12.23 dBm |
+| tt | 15.98 dB | 15.68 dB | -0.29 dB | -0.33 dB | -13.52 dBm |
+| ss | 18.11 dB | 18.33 dB | 0.22 dB | 0.22 dB | -14.73 dBm |
+| ff | 12.88 dB | 12.72 dB | -0.16 dB | -0.19 dB | -12.82 dBm |
+| ss_hot | 12.47 dB | 12.36 dB | -0.11 dB | -0.12 dB | -11.92 dBm |
+| ff_hot_reshigh | 14.78 dB | 14.37 dB | -0.41 dB | -0.41 dB | -12.27 dBm |
 
-The datasheet is `doc/datasheet.rst`, with every row at every corner and the main curves.
+The stretch row iip3 is unmet at every corner and gates nothing. Transistor two-tone runs of the
+extracted macro at tt, with the tones 1, 3 and 6 MHz apart at -40 dBm each, read -12.63, -12.91 and
+-12.71 dBm, and the model -13.52, -13.13 and -12.19 dBm, within 1 dB at each spacing (`make
+records`, `doc/records.rst`). With the common-mode loop held still the transistors read -11.0 dBm at
+1 and at 6 MHz, with equal products, so the loop, which follows the tones' beat, lowers the
+intercept by about 2 dB at every spacing but does not set it (design notes, "The intercept and the
+common-mode loop").
+
+The datasheet is `doc/datasheet.rst`, with every row at every corner, the port impedances and the
+main curves.
 
 ## Design
 
@@ -76,80 +91,127 @@ current, which would otherwise be the small difference of two large currents.
 ```
 
 fm_core holds fm_gm, fm_quad, both fm_lo_amp and fm_ifload. fm_top adds the two fm_acin, fm_ifbuf,
-fm_bias and fm_cmfb. Every block is a hand-written SPICE subcircuit in `cells/`. fm_core is drawn by
-`layout/fm_core.py`, a klayout.db script that writes `build/gds/fm_core.gds` (`make layout`). The
-transconductor pair and the quad sit in common centroid with dummies on the axis, the two LO stages
-are mirrored about it, and the IF loads are interdigitated above the quad. The core is 162 x 66.7 um
-(10,807 um2).
+fm_bias and fm_cmfb. Every block is a hand-written SPICE subcircuit in `cells/`.
 
-![fm_core as drawn](doc/fm_core_layout.png)
+## Layout
+
+Each drawn block has its own klayout.db script in `layout/`, sharing the device functions of
+`layout/devices.py`; `make layout` writes `build/gds/fm_core.gds` and `build/gds/fm_top.gds`.
+`layout/fm_core.py` draws the core (162 x 66.7 um): the transconductor pair and the quad in common
+centroid with dummies on the axis, the two LO stages mirrored about it, and the IF loads
+interdigitated above the quad. `layout/fm_top.py` places the core and draws the leaves around it
+from their own scripts:
+
+| region | block | matching and wiring |
+|---|---|---|
+| south edge, on the axis | fm_acin (RF) | the two 3 pF MIMs mirrored with their bottom plates on rfp and rfn; gp and gn rise on mirrored metal 3 and metal 4 routes onto the transconductor's gate tracks |
+| north edge, on the axis | fm_acin (LO) | the same cell mirrored; lgp and lgn drop onto the core's LO lines |
+| north-west | fm_cmfb | the four-unit reference ladder with dummy strips, in R_IF's orientation and size; the OTA pair in common centroid; its loads under the compensation MIM, whose bottom plate (vss) shields them |
+| north-east | fm_ifbuf | followers and sinks mirrored about a horizontal line, ifp and ifn equal to the east edge |
+| south-west | fm_bias | mirrors side by side in the copied devices' orientation, its three MIMs along the south edge over its resistors |
+
+A channel above the core carries ifp_i and ifn_i to the followers and the sense resistors, a column
+on the west carries the bias lines up to fm_cmfb and the core's top lines, and a column on the east
+carries vbn_buf and the followers' vdd. The pins are labelled on metal at the edges: rfp and rfn on
+the south, lop and lon on the north, ifp and ifn on the east, pd and iref on the west, and vdd and
+vss on metal 4 straps that cross the whole macro over the core's bands without metal 4.
+
+![fm_top as drawn](doc/fm_top_layout.png)
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V |
+| vdd, vss | supply | 1.7 to 1.9 V, metal 4 straps |
 | rfp, rfn | input | RF, 2.40 GHz, AC-coupled inside |
 | lop, lon | input | LO, 2.39 GHz, -10 dBm available from 100 ohm differential, AC-coupled inside |
 | ifp, ifn | output | 10 MHz differential IF, drives 2 pF on each pin |
 | pd | input | power-down, CMOS level, high is off |
 | iref | input | 20 uA reference current into the pin (16 to 24 uA), kept on in power-down |
 
+## Views for the integrator
+
+| view | file |
+|---|---|
+| GDS | `build/gds/fm_top.gds` (`make layout`) |
+| LEF abstract | `build/lef/fm_top.lef`, written by Magic from the GDS (`make lef`) |
+| SPICE netlist | `cells/fm_top.spice`, which includes its leaves |
+| Verilog-A model | `model/fallow_mixer.va` (`make model` compiles it for ngspice) |
+| Verilog stub | `cells/fm_top.v`, the ports for a digital netlist |
+| xschem symbol | `cells/fm_top.sym`, with the testbench schematic `cells/fm_top_tb.sch` |
+
+`tests/test_views.py` netlists the testbench schematic with xschem and checks that it calls fm_top
+with the ports in the order of the subcircuit and of every testbench, and that the Verilog stub has
+the same ports.
+
 ## Extraction
 
-Extraction costs 0.78, 0.69, 0.82, 0.88 and 0.67 dB of conversion gain at tt, ss, ff, ss_hot and
-ff_hot_reshigh (the two columns above). The IF offset is 5.43, 5.76 and 4.86 mV one sigma at tt, ss
-and ff on the schematic (`make schematic`) and 7.41, 7.95 and 6.72 mV extracted (the release run), where each seed draws the mismatch afresh on the renamed
-devices and the LO swing is 5 % lower. `signoff run signoff/fm_core.toml` passes DRC in KLayout and
-Magic, LVS and extraction, and its row core_conv_gain (conv with the core extracted) reads the same
-gains as above. The core is 162 x 66.7 um (10,807 um2 in signoff's figure). Magic puts 22.7 and 23.0
-fF of wiring on csp and csn, within the 30 fF budget, and 20.2 to 21.2 fF on each LO output (the
-capacitors of `build/extracted/fm_core.spice` from `make pex`, summed by net).
+`signoff run signoff/fm_top.toml` passes DRC in KLayout and Magic, LVS, extraction and the LEF
+check on the whole macro, and its row macro_conv_gain (conv with the macro extracted) reads 15.98,
+18.11, 12.88 and 12.47 dB at tt, ss, ff and ss_hot. `signoff run signoff/fm_core.toml` still signs
+off the core alone. Magic puts 22.7 and 23.0 fF of wiring on csp and csn (the budget is 30 fF),
+21.4 to 22.7 fF on each LO output at the quad gates, and 37 to 39 fF on lgp and lgn and 30 to 32 fF
+on gp and gn besides the 127 fF of fringe between each coupling MIM's plates (the capacitors of
+`build/extracted/fm_top.spice` from `make pex`, summed by net).
+
+signoff's DRC and LVS passed a first cut of fm_bias whose resistor heads had no contact cut, so
+`tests/test_layout.py` checks every resistor head of the drawn macro for its licon, and the case
+stays in `signoff/pending` as a tool row.
 
 The noise figure is an estimate from `.noise` at the balanced switching point, because ngspice has
 no periodic noise analysis, and it gates nothing. The crossings of the specification's ranges that
-the corners leave out, and iref at 16 and 24 uA, are recorded in `doc/crossings.rst`; none misses
-a row.
+the corners leave out, and iref at 16 and 24 uA, are recorded in `doc/crossings.rst` (run on the
+core-only release; not yet run again on the macro).
 
 ## Use
 
 ```
-make sim     # conv bench at tt, prints its figures
+make sim     # conv bench at tt on the extracted macro, prints its figures
 make test    # tool tests, then signoff run on every configuration in signoff/
 ```
 
+Both need only what `.ci/run` checks on the machine (ngspice, OpenVAF, Magic, netgen, KLayout,
+xschem, Icarus Verilog, Yosys, signoff and the sky130A PDK under `$PDK_ROOT`) and Python 3 with
+its venv module. `make venv` builds `build/venv` with numpy and klayout from PyPI, and every
+target puts it first on its path. `make sim` draws the layouts, extracts them and compiles the model
+first; `make test` also writes the LEF.
+
 | target | what it does |
 |---|---|
-| `make layout` | writes `build/gds/fm_core.gds` from `layout/fm_core.py` |
-| `make pex` | extracts the core through signoff (LVS first) and folds its fingers into `build/pex/fm_core.spice` |
-| `make picture` | redraws `doc/fm_core_layout.png` from the GDS with `layout/plot_core.py` |
+| `make layout` | writes `build/gds/fm_core.gds` and `build/gds/fm_top.gds` from their scripts |
+| `make pex` | extracts the core and the macro through signoff (LVS first) and folds their fingers into `build/pex/` |
+| `make lef` | writes `build/lef/fm_top.lef` with Magic |
+| `make picture` | redraws `doc/fm_core_layout.png` and `doc/fm_top_layout.png` with `layout/plot.py` |
 | `make model` | compiles `model/fallow_mixer.va` with OpenVAF into `build/model/fallow_mixer.osdi` |
-| `make op` | DC operating point of every branch at rest, schematic core (add `CORNER=ss` for another corner) |
-| `make schematic` | every row's testbench at its corners and samples with the schematic core |
+| `make op` | DC operating point of every branch at rest, schematic (add `CORNER=ss` for another corner) |
+| `make schematic` | every row's testbench at its corners and samples on the schematic |
 | `make offset` | the LO stage's offset run and the IF offset by contributor, schematic |
 | `make crossings` | each short testbench at the crossings outside CI, written to `doc/crossings.rst` |
-| `make records` | the model's gain against LO and RF power, compression and IIP3 at every corner, transistor points and a two-tone run at tt, written to `doc/records.rst` |
+| `make records` | the model's gain against LO and RF power, compression and IIP3 at every corner, transistor points and two-tone runs at tt, written to `doc/records.rst` |
+| `make ports` | the port impedances at every corner on the extracted macro, written to `doc/datasheet_ports.rst` |
 | `make plots` | the datasheet's curves in `doc/`, from the records and the release run, in a venv with matplotlib |
 
-`make picture` and the last six are not run by CI; `JOBS=N` sets how many simulations run at once. Run logs land in
-`build/`.
+`make picture` and the last seven are not run by CI; `JOBS=N` sets how many simulations run at once.
+Run logs land in `build/`.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off: runs every testbench at its corners and samples and judges each row. Only SIGNOFF PASS, its last line, is signed off |
+| signoff | the project's sign-off: runs every testbench at its corners and samples and judges each row, with DRC, LVS, extraction and the LEF check. Only SIGNOFF PASS, its last line, is signed off |
 | ngspice | simulation, one thread a run |
 | OpenVAF | compiles the Verilog-A model for ngspice's OSDI loader |
-| Python 3 with numpy | tone extraction, bench figures and the finger folding in `tools/`, with tests in `tests/` |
-| klayout (Python module) | the layout script and its picture |
+| Magic and netgen | DRC, LVS and extraction through signoff, and the LEF |
+| KLayout and its Python module | DRC through signoff, the layout scripts and their pictures |
+| xschem, Icarus Verilog, Yosys | the symbol's and the Verilog stub's test |
+| Python 3 with numpy | tone extraction, bench figures, the fits and the finger folding in `tools/`, with tests in `tests/` |
 | matplotlib | the datasheet's plots only (`make plots`, not CI) |
-| sky130A PDK under `$PDK_ROOT` | device models |
+| sky130A PDK under `$PDK_ROOT` | device models and rules |
 | make | drives the flow |
 
-`.ci/run` installs make and Python's venv from apt where missing and numpy and klayout from PyPI
-into `build/ci-venv`, checks that ngspice, openvaf and signoff are on the path, calls `make test` and prints
-its wall time. signoff runs Magic and netgen from the machine for DRC, LVS and extraction.
+`.ci/run` installs make and Python's venv from apt where missing, checks the machine's tools,
+builds the venv with `make venv`, runs `make sim` and then `make test`, and prints its wall and CPU
+time.
 
 The design notes in `doc/design_notes.rst` keep each design failure with its cause and fix, and
 `doc/design_review.rst` holds the review table.
