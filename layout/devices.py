@@ -1,6 +1,10 @@
 """Device and wiring functions on the kit's GDS layers, shared by the layout scripts."""
 
+import os
+
 import klayout.db as db
+
+GDS_FOLDER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -430,3 +434,13 @@ def centred(sheet, layer):
     """x (um, on the grid) that centres a sheet's layer on x = 0."""
     area = extent(sheet, layer)
     return -um(snap((area.left + area.right) // 2))
+
+
+def write_gds(draw, name):
+    """Draw one block into a layout of its own and write it to build/gds/NAME.gds."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs(GDS_FOLDER, exist_ok=True)
+    layout.write(os.path.join(GDS_FOLDER, name + ".gds"))
+

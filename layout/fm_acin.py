@@ -1,10 +1,6 @@
 """Draws fm_acin, the coupling capacitors and gate-bias resistors of one differential input."""
 
-import os
-
-import klayout.db as db
-
-from devices import Sheet, box, mim, res_high_po, ring, stack, um
+from devices import Sheet, box, mim, res_high_po, ring, stack, um, write_gds
 
 # devices, um
 CAP_W = 38.6
@@ -26,8 +22,6 @@ PLATE_CLEAR = 1.2
 
 # The ring's implant keeps 0.38 um from the resistors' (psdm.1).
 RING_MARGIN = 0.5
-
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "fm_acin.gds")
 
 
 def flipped(x1, x2):
@@ -88,13 +82,5 @@ def draw(layout):
     return sheet
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(draw, "fm_acin")

@@ -1,10 +1,8 @@
 """Draws the bias block fm_bias from the kit's GDS layers into build/gds/fm_bias.gds."""
 
-import os
-
 import klayout.db as db
 
-from devices import Sheet, box, mim, mosfet, nm, res_high_po, ring, stack, um
+from devices import Sheet, box, mim, mosfet, nm, res_high_po, ring, stack, um, write_gds
 
 WIDTH, HEIGHT = 66.0, 44.0
 
@@ -22,7 +20,6 @@ CAPS = {"vcm_lo": 0.2, "vbp_casc": 22.9, "vbn_gm": 45.6}
 # by 0.14 um, so every column stops here and the plates' nets come up on m4 or m2.
 M3_FLOOR = 21.75
 
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "fm_bias.gds")
 
 # kind, L, finger width, pattern, (drain, gate, source), track rank of each strip net
 DEVICES = {
@@ -430,13 +427,5 @@ def draw(layout):
     return sheet
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(draw, "fm_bias")

@@ -1,10 +1,8 @@
 """Draws fm_cmfb, the IF common-mode loop, from the kit's GDS layers into build/gds/fm_cmfb.gds."""
 
-import os
-
 import klayout.db as db
 
-from devices import Sheet, box, mim, mosfet, res_high_po, ring, stack, stretch, um
+from devices import Sheet, box, mim, mosfet, res_high_po, ring, stack, stretch, um, write_gds
 
 # device sizes, um
 SENSE_W, SENSE_L = 0.35, 40.0
@@ -33,8 +31,6 @@ REF_X, SENSE_X, CTRL_X, DIODE_X = 14.0, 22.0, 26.9, 8.3
 # pins on the south edge (x ranges)
 PIN_X = {"vss": (1.0, 2.2), "vdd": (3.5, 4.7), "vbn_cm": (5.7, 6.1), "pd": (7.1, 7.5), "pd_b": (8.5, 8.9),
          "vbp_tail": (28.0, 28.4), "ifp": (63.5, 64.0), "ifn": (64.45, 64.95)}
-
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "fm_cmfb.gds")
 
 
 def lane(rank):
@@ -255,13 +251,5 @@ def draw(layout):
     return sheet
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(draw, "fm_cmfb")

@@ -1,11 +1,9 @@
 """Draws the fallow-mixer core from the kit's GDS layers into build/gds/fm_core.gds."""
 
-import os
-
 import klayout.db as db
 
 from devices import (Sheet, box, centred, centroid_pattern, cut_array, extent, mim, mosfet, nm, res_high_po,
-                     ring, snap, stack, stretch, um)
+                     ring, snap, stack, stretch, um, write_gds)
 
 # LO stage sizes, um
 TAIL_L, TAIL_W, TAIL_NF = 0.5, 102.48, 24
@@ -40,8 +38,6 @@ CASC_Y = GM_Y + 1.5 * TRACK_PITCH
 # A series resistance at a current-source drain costs nothing, and the short li column couples
 # far less to the strips beside it.
 CS_CONTACT = 0.45
-
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "fm_core.gds")
 
 
 def lo_amp(layout):
@@ -376,13 +372,5 @@ def draw(layout):
     return core
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(draw, "fm_core")

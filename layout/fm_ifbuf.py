@@ -1,10 +1,8 @@
 """Draws fm_ifbuf, the IF output followers and their current sinks."""
 
-import os
-
 import klayout.db as db
 
-from devices import Sheet, box, mosfet, ring, stack, stretch, um
+from devices import Sheet, box, mosfet, ring, stack, stretch, um, write_gds
 
 # devices, um
 FOLLOWER_L, FOLLOWER_W, FOLLOWER_NF = 0.5, 40.0, 4
@@ -30,8 +28,6 @@ OUT_X = (19.6, 20.6)
 # substrate ring, inner edge from the outline, um
 RING_INSET = 0.415
 WIDTH = 21.0 + RING_INSET
-
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "fm_ifbuf.gds")
 
 
 def draw(layout):
@@ -95,13 +91,5 @@ def draw(layout):
     return sheet
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(draw, "fm_ifbuf")

@@ -1,15 +1,11 @@
 """Draws the fallow-mixer macro into build/gds/fm_top.gds: the core with its leaves, pins and straps."""
 
-import os
-
-import klayout.db as db
-
 import fm_acin
 import fm_bias
 import fm_cmfb
 import fm_core
 import fm_ifbuf
-from devices import Sheet, box, stack, um
+from devices import Sheet, box, stack, um, write_gds
 
 # macro outline and the core's place (its own origin), um
 WIDTH, HEIGHT = 200.0, 162.0
@@ -53,8 +49,6 @@ BUFFER_JOGS = {"vdd": 119.6, "vbn_buf": 121.0}
 # vss of the couplings: metal 1 down or up to the LO stage A's substrate ring (x, core y of the ring side)
 ACIN_VSS_X = 72.0
 RING_BOTTOM, RING_TOP = -0.29, 49.99
-
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "fm_top.gds")
 
 
 def longest(placed, net, layer):
@@ -237,13 +231,5 @@ def draw(layout):
     return top
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(draw, "fm_top")

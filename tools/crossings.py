@@ -128,7 +128,8 @@ def make_tree(config):
             raise CrossingError(f"{name} is missing: run make pex first")
         shutil.copytree(name, os.path.join(TREE, name))
 
-    decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
+    # a command bench (stab) runs its deck of the same name
+    decks = {bench["name"]: bench.get("deck", f"benches/{bench['name']}.sp") for bench in config["bench"]}
     for bench in BENCHES:
         path = os.path.join(TREE, decks[bench])
         with open(path, encoding="utf-8") as stream:
@@ -288,8 +289,8 @@ conv, pd, wake, stab and noise at it.
 """
 
 METHOD = """\
-Every figure here is from the drawn core extracted (``make pex``, Magic's netlist with its fingers
-folded back) and the other blocks as schematics, without mismatch, and was judged by signoff against
+Every figure here is from the drawn macro extracted (``make pex``, Magic's netlist with its fingers
+folded back), without mismatch, and was judged by signoff against
 the limit of its row. CI judges some rows on 30 mismatch samples, and a run without samples leaves them
 out, so the script writes ``build/crossings/nominal.toml``. That configuration includes
 ``crossings/crossings.toml``, which adds the crossing corners to the sign-off configuration, and
@@ -304,7 +305,7 @@ the project's root, for example::
         --at temp=-40 --out build/crossings/runs/fs_cold/pd
 
 The testbenches fix iref at 20 uA, so the iref crossings run in ``build/crossings/tree``, a copy of
-the cells, testbenches, scripts, configurations and the extracted core taken at the start of the run, in which each
+the cells, testbenches, scripts, configurations and the extracted netlists taken at the start of the run, in which each
 testbench's iref source reads ``{iref}``. The value is set with ``--at``, for example::
 
     cd build/crossings/tree
