@@ -25,22 +25,22 @@ corner.
 
 | row | limit | macro extracted, worst | core extracted, worst | schematic, worst | macro extracted, range |
 |---|---|---|---|---|---|
-| conversion gain at tt alone (function_tt) | 8 dB or more | 15.98 dB | 15.96 dB | SCH_FUNCTION | |
-| conversion gain, LO -10 dBm | 8 dB or more | 12.47 dB, ss_hot | 12.47 dB, ss_hot | SCH_GAIN | 12.47 to 18.11 dB |
-| IF DC offset, LO applied, untrimmed | within 30 mV | -19.42 mV, ss sample 30 | -25.17 mV, ss sample 22 | SCH_OFFSET | -19.42 to 14.65 mV |
-| LO leakage at the RF port | -50 dBm or less | -75.18 dBm, tt sample 30 | -72.57 dBm, tt sample 22 | SCH_LEAK | -117.1 to -75.18 dBm |
-| active supply current | 6.2 mA or less | 3.395 mA | 3.395 mA | SCH_IDD | |
-| power-down supply current at 85 C | 2 uA or less | 0.204 uA, ff_hot_reshigh | 0.205 uA, ff_hot_reshigh | SCH_PD | 0.127 to 0.204 uA |
-| wake-up from enable | 2 us or less | 1.140 us, ff_hot_reshigh | 1.093 us, ff_hot_reshigh | SCH_WAKE | 0.761 to 1.140 us |
-| common-mode loop phase margin | 60 degrees or more | 65.33 degrees, ff | 65.97 degrees, ff | SCH_PM | 65.33 to 73.24 degrees |
+| conversion gain at tt alone (function_tt) | 8 dB or more | 15.98 dB | 15.96 dB | 16.77 dB | |
+| conversion gain, LO -10 dBm | 8 dB or more | 12.47 dB, ss_hot | 12.47 dB, ss_hot | 13.38 dB, ss_hot | 12.47 to 18.11 dB |
+| IF DC offset, LO applied, untrimmed | within 30 mV | -19.42 mV, ss sample 30 | -25.17 mV, ss sample 22 | -16.90 mV, ss sample 22 | -19.42 to 14.65 mV |
+| LO leakage at the RF port | -50 dBm or less | -75.18 dBm, tt sample 30 | -72.57 dBm, tt sample 22 | -77.53 dBm, tt sample 10 | -117.1 to -75.18 dBm |
+| active supply current | 6.2 mA or less | 3.395 mA | 3.395 mA | 3.400 mA | |
+| power-down supply current at 85 C | 2 uA or less | 0.204 uA, ff_hot_reshigh | 0.205 uA, ff_hot_reshigh | 0.203 uA, ff_hot_reshigh | 0.127 to 0.204 uA |
+| wake-up from enable | 2 us or less | 1.140 us, ff_hot_reshigh | 1.093 us, ff_hot_reshigh | 1.086 us, ff_hot_reshigh | 0.761 to 1.140 us |
+| common-mode loop phase margin | 60 degrees or more | 65.33 degrees, ff | 65.97 degrees, ff | 68.37 degrees, ff | 65.33 to 73.24 degrees |
 | model agreement at tt, model less transistors | within 1 dB | -0.29 dB | -0.18 dB | not run | |
-| DSB noise figure, estimate (stretch) | 14 dB or less | 13.73 dB, ff_hot_reshigh | 13.71 dB, ff_hot_reshigh | SCH_NF | 9.49 to 13.73 dB |
+| DSB noise figure, estimate (stretch) | 14 dB or less | 13.73 dB, ff_hot_reshigh | 13.71 dB, ff_hot_reshigh | 13.23 dB, ff_hot_reshigh | 9.49 to 13.73 dB |
 | IIP3 on the model (stretch, unmet) | -10 dBm or more | -14.73 dBm, ss | -14.70 dBm, ss | not run | -14.73 to -11.92 dBm |
-| common-mode loop error (own row) | within 30 mV | -14.08 mV, ss sample 6 | -16.44 mV, ss sample 9 | SCH_LOOP | -14.08 to 10.69 mV |
-| lower IF output DC (own row) | 0.3 V or more | 0.462 V, ss sample 29 | 0.469 V, ss sample 25 | SCH_OUTDC | 0.462 to 0.811 V |
-| least tail source-drain voltage (own row) | 0.25 V or more | 0.287 V, ss sample 7 | 0.282 V, ss sample 27 | SCH_TAIL | 0.287 to 0.446 V |
-| IF common-mode drift before the lo_only window closes (own row) | within 1 mV | -0.046 mV, ss sample 7 | -0.024 mV, ss sample 27 | SCH_DRIFT | |
-| IF common-mode drift before the conv window closes (own row) | within 1 mV | -0.006 mV, ss | -0.006 mV, ss | SCH_DRIFTC | |
+| common-mode loop error (own row) | within 30 mV | -14.08 mV, ss sample 6 | -16.44 mV, ss sample 9 | -20.59 mV, ss sample 6 | -14.08 to 10.69 mV |
+| lower IF output DC (own row) | 0.3 V or more | 0.462 V, ss sample 29 | 0.469 V, ss sample 25 | 0.453 V, ss sample 30 | 0.462 to 0.811 V |
+| least tail source-drain voltage (own row) | 0.25 V or more | 0.287 V, ss sample 7 | 0.282 V, ss sample 27 | 0.298 V, ss sample 27 | 0.287 to 0.446 V |
+| IF common-mode drift before the lo_only window closes (own row) | within 1 mV | -0.046 mV, ss sample 7 | -0.024 mV, ss sample 27 | -0.023 mV, ss sample 7 | |
+| IF common-mode drift before the conv window closes (own row) | within 1 mV | -0.006 mV, ss | -0.006 mV, ss | -0.007 mV, ss | |
 
 Drawing and extracting the four leaves moves the gain by +0.02, +0.01, +0.02, 0.00 and +0.01 dB at
 tt, ss, ff, ss_hot and ff_hot_reshigh against the core-only release, inside the 0.3 dB budget, and
