@@ -424,7 +424,10 @@ with "quad: 5 points above the floor" and printed no figure (both through ``sign
 patched copy at tt, extracted core). A fault must move a figure, so the planted fault is now the
 coupling capacitors of fm_acin drawn 3.86 um square instead of 38.6 um. conv reads -18.08 dB at
 tt, and the model bench still fits and reads k_rf 0.089 and lo_quad_mv 42.6 against 0.903 and
-327.3 (the same runs).
+327.3 (the same runs). With every leaf drawn the patch changes fm_acin's schematic and layout
+script together; on the patched macro conv reads -17.73 dB at tt and the model bench k_rf 0.091
+and lo_quad_mv 43.2 against 0.906 and 325.7 (``signoff sim signoff/fallow_mixer.toml conv model
+--corner tt`` on a patched copy, extracted macro).
 
 Supply strap shorted the LO outputs
 -----------------------------------

@@ -164,7 +164,7 @@ Third review, before drawing the core
        of the extracted fm_core within fm_top, and the share at cs, the quad's current and the LO
        stage from runs of the extracted core held at that operating point. Only the IF load and
        the follower come from schematic leaves.
-     - Row model_agreement at tt on the extracted core in CI.
+     - Row model_agreement at tt on the extracted core in CI. With the macro drawn, see Q5.
    * - D4
      - medium
      - One sigma of IF offset was 9.1 mV against the 7 mV budget.
@@ -179,10 +179,13 @@ Third review, before drawing the core
      - A circuit fault in a drawn leaf changes only the LVS reference once fm_core is drawn.
      - The circuit faults sit in fm_cmfb (its compensation capacitor a tenth as wide), caught by
        the stab bench's row cm_loop_pm, and in fm_acin (its coupling capacitors 3.86 um square,
-       not 38.6 um), caught by conv's row function_tt, which the model bench reads as k_rf 0.089
-       and lo_quad_mv 42.6 at tt. The layout fault ties the cascode's n-well to cs in
-       layout/fm_core.py and is caught by LVS.
-     - The faults check of ``signoff run`` on both configurations.
+       not 38.6 um), caught by conv's row function_tt. Now that every leaf is drawn, each patch
+       changes the schematic and the layout script alike, so LVS still matches and the extracted
+       macro carries the slip; on the macro the acin slip reads conv -17.73 dB at tt and the model
+       bench k_rf 0.091 and lo_quad_mv 43.2 (``signoff sim ... conv model --corner tt`` on a
+       patched copy). The layout faults tie the cascode's n-well to cs in layout/fm_core.py and
+       cross the RF gate routes in layout/fm_top.py; LVS catches both.
+     - The faults check of ``signoff run`` on all three configurations.
 
 Review of the first cut's CI run
 --------------------------------
