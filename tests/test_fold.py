@@ -1,9 +1,8 @@
-import os
 import tempfile
 import unittest
 
 from helpers import CASES
-from tools.fold import FoldError, fold, hierarchical_names, instance_tree, instances, read_schematic
+from tools.fold import FoldError, fold, hierarchical_names, instances
 
 
 def devices(text):
@@ -103,47 +102,6 @@ class HierarchyTest(unittest.TestCase):
         self.assertEqual(lines[3], "C0 xstage.tail vss 1e-15")
         # no instance prefix, or a prefix without the separator, is left alone
         self.assertEqual(lines[4], "C1 xstagetail xother_n 1e-15")
-
-
-class NestedHierarchyTest(unittest.TestCase):
-    TOP = (".include core.spice\n"
-           ".subckt top out in vdd vss\n"
-           "xcore mid in vdd vss core\n"
-           "xbuf out mid vdd vss buffer w=2\n"
-           ".ends top\n")
-    CORE = (".include stage.spice\n"
-            ".subckt core out in vdd vss\n"
-            "xstage out in vdd vss stage\n"
-            "xr out vdd vss sky130_fd_pr__res_high_po w=1 l=2\n"
-            ".ends core\n")
-    STAGE = ".subckt stage out in vdd vss\nxm out in tail vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends stage\n"
-
-    def write(self, folder):
-        for name, text in (("top.spice", self.TOP), ("core.spice", self.CORE), ("stage.spice", self.STAGE)):
-            with open(os.path.join(folder, name), "w", encoding="ascii") as stream:
-                stream.write(text)
-        return os.path.join(folder, "top.spice")
-
-    def test_includes_followed_and_tree_built(self):
-        with tempfile.TemporaryDirectory() as folder:
-            text = read_schematic(self.write(folder))
-        tree = instance_tree(text, "top")
-        self.assertEqual(tree, {"xcore": {"xstage": {"xm": {}}, "xr": {}}, "xbuf": {}})
-
-    def test_nested_nets_renamed_at_every_level(self):
-        with tempfile.TemporaryDirectory() as folder:
-            tree = instance_tree(read_schematic(self.write(folder)), "top")
-        text = ".subckt top out in vdd vss\nC0 xcore_xstage_tail xcore_mid 1e-15\nC1 xbuf_n xcorexstage_t 1e-15\n"
-        lines = hierarchical_names(text, tree).splitlines()
-        self.assertEqual(lines[1], "C0 xcore.xstage.tail xcore.mid 1e-15")
-        self.assertEqual(lines[2], "C1 xbuf.n xcorexstage_t 1e-15")
-
-    def test_missing_include_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder)
-            os.remove(os.path.join(folder, "stage.spice"))
-            with self.assertRaises(OSError):
-                read_schematic(path)
 
 
 if __name__ == "__main__":

@@ -3,9 +3,8 @@
 Magic writes one device a gate finger. Fingers that share model, length, finger width, gate, body and
 the same pair of diffusion nets become one device with nf fingers, whose junction areas and perimeters
 are the sums of its fingers' on each net. Every other line, the parasitic capacitors among them, is
-kept as it is. Magic names an inner net of a subcell instance x1/n as x1_n, and x1/x2/n as x1_x2_n;
-given the schematic, the script writes them x1.n and x1.x2.n again, so a testbench probes a net by
-the same name on either netlist.
+kept as it is. Magic names an inner net of a subcell instance x1/n as x1_n; given the schematic, the
+script writes it x1.n again, so a testbench probes it by the same name on either netlist.
 """
 
 import argparse
@@ -117,79 +116,29 @@ def fold(text):
     return "\n".join(out) + "\n", (fingers, index)
 
 
-def read_schematic(path, seen=None):
-    """A schematic file with the files it includes (relative to it) appended, each once."""
-    seen = set() if seen is None else seen
-    path = os.path.abspath(path)
-    if path in seen:
-        return ""
-    seen.add(path)
-    with open(path, encoding="utf-8") as stream:
-        text = stream.read()
-    parts = [text]
-    for _, line in logical_lines(text):
-        tokens = line.split()
-        if len(tokens) == 2 and tokens[0].lower() == ".include":
-            parts.append(read_schematic(os.path.join(os.path.dirname(path), tokens[1].strip("\"'")), seen))
-    return "\n".join(parts)
-
-
-def subcircuits(schematic):
-    """Each subcircuit's instances as (name, subcircuit called)."""
-    cells = {}
-    inside = None
+def instances(schematic, cell):
+    """Instance names in the schematic's subcircuit cell."""
+    names = []
+    inside = False
     for _, line in logical_lines(schematic):
         tokens = line.split()
         if not tokens:
             continue
         word = tokens[0].lower()
-        if word == ".subckt" and len(tokens) > 1:
-            inside = tokens[1]
-            cells[inside] = []
+        if word == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
         elif word == ".ends":
-            inside = None
+            inside = False
         elif inside and word[0] == "x":
-            called = [token for token in tokens[1:] if "=" not in token]
-            if called:
-                cells[inside].append((tokens[0], called[-1]))
-    return cells
-
-
-def instances(schematic, cell):
-    """Instance names in the schematic's subcircuit cell."""
-    names = [name for name, _ in subcircuits(schematic).get(cell, [])]
+            names.append(tokens[0])
     if not names:
         raise FoldError(f"the schematic has no instance in subcircuit {cell}")
     return names
 
 
-def instance_tree(schematic, cell):
-    """The instances of cell, each with the tree of its own subcircuit (empty for a kit device)."""
-    cells = subcircuits(schematic)
-    if not cells.get(cell):
-        raise FoldError(f"the schematic has no instance in subcircuit {cell}")
-
-    def tree(name, depth):
-        if depth > 20:
-            raise FoldError(f"subcircuit {name} instantiates itself")
-        return {instance: tree(called, depth + 1) if called in cells else {} for instance, called in cells[name]}
-
-    return tree(cell, 0)
-
-
-def hierarchical_name(token, tree):
-    """x1_x2_n, written by Magic for net n of instance x2 inside x1, as x1.x2.n."""
-    for name in sorted(tree, key=len, reverse=True):
-        if token.startswith(name + "_") and len(token) > len(name) + 1:
-            return name + "." + hierarchical_name(token[len(name) + 1:], tree[name])
-    return token
-
-
-def hierarchical_names(text, tree):
-    """Inner nets of the instances in tree (a list of names, or a dict of name to its own tree),
-    renamed with dots."""
-    if not isinstance(tree, dict):
-        tree = {name: {} for name in tree}
+def hierarchical_names(text, names):
+    """Nets written x1_n by Magic, for an instance x1 of names, renamed x1.n."""
+    prefixes = tuple(name + "_" for name in names)
     out = []
     for _, line in logical_lines(text):
         tokens = line.split()
@@ -197,8 +146,10 @@ def hierarchical_names(text, tree):
             out.append(line)
             continue
         for index in range(1, len(tokens)):
-            if "=" not in tokens[index]:
-                tokens[index] = hierarchical_name(tokens[index], tree)
+            token = tokens[index]
+            if "=" not in token and token.startswith(prefixes):
+                prefix = next(p for p in prefixes if token.startswith(p))
+                tokens[index] = prefix[:-1] + "." + token[len(prefix):]
         out.append(" ".join(tokens))
     return "\n".join(out) + "\n"
 
@@ -207,8 +158,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="netlist written by signoff extract")
     parser.add_argument("output")
-    parser.add_argument("--schematic", help="the cell's schematic (its includes are followed), to restore "
-                        "the inner net names at every level")
+    parser.add_argument("--schematic", help="the cell's schematic, to restore its inner net names")
     parser.add_argument("--cell", help="the subcircuit in --schematic")
     arguments = parser.parse_args()
     if bool(arguments.schematic) != bool(arguments.cell):
@@ -218,8 +168,9 @@ def main():
             text = stream.read()
         folded, (fingers, devices) = fold(text)
         if arguments.schematic:
-            tree = instance_tree(read_schematic(arguments.schematic), arguments.cell)
-            folded = hierarchical_names(folded, tree)
+            with open(arguments.schematic, encoding="utf-8") as stream:
+                names = instances(stream.read(), arguments.cell)
+            folded = hierarchical_names(folded, names)
     except (OSError, FoldError) as error:
         print(f"fold: {arguments.netlist}: {error}", file=sys.stderr)
         return 1
