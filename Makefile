@@ -80,7 +80,7 @@ test: tools-test signoff
 # each short testbench once at every crossing outside CI, JOBS runs at a time (default 2)
 # (writes doc/crossings.rst, and fails on a miss)
 .PHONY: crossings
-crossings: pex
+crossings: pex model
 	JOBS=$(JOBS) python3 tools/crossings.py
 
 # every row's bench at its corners and samples on the schematic core, for the results table

@@ -123,9 +123,9 @@ def make_tree(config):
     for name in ("cells", "benches", "tools", "signoff", "crossings"):
         shutil.copytree(name, os.path.join(TREE, name),
                         ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
-    for name in ("build/gds", "build/pex"):
+    for name in ("build/gds", "build/pex", "build/model"):
         if not os.path.isdir(name):
-            raise CrossingError(f"{name} is missing: run make pex first")
+            raise CrossingError(f"{name} is missing: run make pex and make model first")
         shutil.copytree(name, os.path.join(TREE, name))
 
     # a command bench (stab) runs its deck of the same name

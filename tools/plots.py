@@ -47,8 +47,8 @@ PD_RELEASE_US = 1.0
 # The traces are flat well before the run ends, so we show the start of it.
 WAKE_VIEW_US = 4.0
 
-SWEEP_CAPTION = ("model fitted at each corner to the extracted core (make records); "
-                 "markers: transistors, extracted core, tt")
+SWEEP_CAPTION = ("model fitted at each corner to the extracted macro (make records); "
+                 "markers: transistors, extracted macro, tt")
 
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 
@@ -302,8 +302,8 @@ def main():
     parser.add_argument("--run", default="build/signoff/fallow_mixer/spec")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--label", default="signoff run", help="the command that made --run")
-    parser.add_argument("--core", default="fm_core extracted",
-                        help="how the run simulated the core; signoff's netlist column names the leaves")
+    parser.add_argument("--circuit", default="fm_top extracted",
+                        help="what the run simulated; signoff's netlist column is added to the caption")
     arguments = parser.parse_args()
 
     # every input is read before the first file is written
@@ -327,9 +327,9 @@ def main():
         os.makedirs(arguments.out, exist_ok=True)
         plot_gain_vs_lo(lo_sweeps, lo_points, arguments.out)
         plot_gain_vs_rf(rf_sweeps, rf_points, arguments.out)
-        plot_if_offset(offsets, labels, f"{arguments.core}, leaves {offset_netlist}, {arguments.label}",
+        plot_if_offset(offsets, labels, f"{arguments.circuit} ({offset_netlist}), {arguments.label}",
                        limits, arguments.out)
-        plot_wake(time, traces, wake_us, f"{arguments.core}, leaves {wake_netlist}, {arguments.label}",
+        plot_wake(time, traces, wake_us, f"{arguments.circuit} ({wake_netlist}), {arguments.label}",
                   arguments.out)
     except (PlotError, WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)

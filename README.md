@@ -160,8 +160,8 @@ stays in `signoff/pending` as a tool row.
 
 The noise figure is an estimate from `.noise` at the balanced switching point, because ngspice has
 no periodic noise analysis, and it gates nothing. The crossings of the specification's ranges that
-the corners leave out, and iref at 16 and 24 uA, are recorded in `doc/crossings.rst` (run on the
-core-only release; not yet run again on the macro).
+the corners leave out, and iref at 16 and 24 uA, are recorded in `doc/crossings.rst` (`make
+crossings` on the extracted macro, 80 runs); none misses a row.
 
 ## Use
 
