@@ -13,30 +13,30 @@
    * - function_tt
      - 8 dB or more
      - tt
-     - 15.96
-     - 15.96
-     - 15.96
+     - 15.98
+     - 15.98
+     - 15.98
      - 1
    * - conv_gain
      - 8 dB or more
      - tt
-     - 15.96
-     - 15.96
-     - 15.96
+     - 15.98
+     - 15.98
+     - 15.98
      - 1
    * - conv_gain
      - 8 dB or more
      - ss
-     - 18.1
-     - 18.1
-     - 18.1
+     - 18.11
+     - 18.11
+     - 18.11
      - 1
    * - conv_gain
      - 8 dB or more
      - ff
-     - 12.86
-     - 12.86
-     - 12.86
+     - 12.88
+     - 12.88
+     - 12.88
      - 1
    * - conv_gain
      - 8 dB or more
@@ -48,352 +48,352 @@
    * - conv_gain
      - 8 dB or more
      - ff_hot_reshigh
-     - 14.77
-     - 14.77
-     - 14.77
+     - 14.78
+     - 14.78
+     - 14.78
      - 1
    * - if_offset
      - -30 to 30 mV
      - tt
-     - -22.89
-     - -0.7204
-     - 9.857
+     - -19.12
+     - -0.3449
+     - 14.65
      - 30
    * - if_offset
      - -30 to 30 mV
      - ss
-     - -25.17
-     - -0.8327
-     - 10.47
+     - -19.41
+     - -0.7535
+     - 13.42
      - 30
    * - if_offset
      - -30 to 30 mV
      - ff
-     - -20.44
-     - -0.6925
-     - 8.93
+     - -16.58
+     - -0.3007
+     - 12.57
      - 30
    * - lo_leak
      - -50 dBm or less
      - tt
-     - -129.6
-     - -91.18
-     - -72.57
+     - -117.1
+     - -88.95
+     - -75.18
      - 30
    * - lo_leak
      - -50 dBm or less
      - ss
-     - -105.1
-     - -92.14
-     - -74.69
+     - -110.5
+     - -89.74
+     - -78.34
      - 30
    * - lo_leak
      - -50 dBm or less
      - ff
-     - -109.3
-     - -90.16
-     - -73.38
+     - -116.8
+     - -88.93
+     - -76.23
      - 30
    * - idd_active
      - 6.2 mA or less
      - tt
-     - 3.395
-     - 3.395
-     - 3.395
+     - 3.394
+     - 3.394
+     - 3.394
      - 1
    * - pd_current
      - 2 uA or less
      - tt
-     - 0.1321
-     - 0.1321
-     - 0.1321
+     - 0.1314
+     - 0.1314
+     - 0.1314
      - 1
    * - pd_current
      - 2 uA or less
      - ss
-     - 0.1276
-     - 0.1276
-     - 0.1276
+     - 0.1271
+     - 0.1271
+     - 0.1271
      - 1
    * - pd_current
      - 2 uA or less
      - ff
-     - 0.2044
-     - 0.2044
-     - 0.2044
+     - 0.2036
+     - 0.2036
+     - 0.2036
      - 1
    * - pd_current
      - 2 uA or less
      - ss_hot
-     - 0.1275
-     - 0.1275
-     - 0.1275
+     - 0.127
+     - 0.127
+     - 0.127
      - 1
    * - pd_current
      - 2 uA or less
      - ff_hot_reshigh
-     - 0.2046
-     - 0.2046
-     - 0.2046
+     - 0.2037
+     - 0.2037
+     - 0.2037
      - 1
    * - wake_up
      - 2 us or less
      - tt
-     - 0.7405
-     - 0.7405
-     - 0.7405
+     - 0.7763
+     - 0.7763
+     - 0.7763
      - 1
    * - wake_up
      - 2 us or less
      - ss
-     - 0.9559
-     - 0.9559
-     - 0.9559
+     - 1.004
+     - 1.004
+     - 1.004
      - 1
    * - wake_up
      - 2 us or less
      - ff
-     - 0.7212
-     - 0.7212
-     - 0.7212
+     - 0.7611
+     - 0.7611
+     - 0.7611
      - 1
    * - wake_up
      - 2 us or less
      - ss_hot
-     - 0.7689
-     - 0.7689
-     - 0.7689
+     - 0.798
+     - 0.798
+     - 0.798
      - 1
    * - wake_up
      - 2 us or less
      - ff_hot_reshigh
-     - 1.093
-     - 1.093
-     - 1.093
+     - 1.14
+     - 1.14
+     - 1.14
      - 1
    * - cm_loop_pm
      - 60 deg or more
      - tt
-     - 67.59
-     - 67.59
-     - 67.59
+     - 66.68
+     - 66.68
+     - 66.68
      - 1
    * - cm_loop_pm
      - 60 deg or more
      - ss
-     - 70.72
-     - 70.72
-     - 70.72
+     - 70.37
+     - 70.37
+     - 70.37
      - 1
    * - cm_loop_pm
      - 60 deg or more
      - ff
-     - 65.97
-     - 65.97
-     - 65.97
+     - 65.33
+     - 65.33
+     - 65.33
      - 1
    * - cm_loop_pm
      - 60 deg or more
      - ss_hot
-     - 74.03
-     - 74.03
-     - 74.03
+     - 73.24
+     - 73.24
+     - 73.24
      - 1
    * - cm_loop_pm
      - 60 deg or more
      - ff_hot_reshigh
-     - 66.13
-     - 66.13
-     - 66.13
+     - 65.39
+     - 65.39
+     - 65.39
      - 1
    * - model_agreement
      - -1 to 1 dB
      - tt
-     - -0.1759
-     - -0.1759
-     - -0.1759
+     - -0.2927
+     - -0.2927
+     - -0.2927
      - 1
    * - nf_dsb (stretch)
      - 14 dB or less
      - tt
-     - 11.61
-     - 11.61
-     - 11.61
+     - 11.62
+     - 11.62
+     - 11.62
      - 1
    * - nf_dsb (stretch)
      - 14 dB or less
      - ss
-     - 9.476
-     - 9.476
-     - 9.476
+     - 9.491
+     - 9.491
+     - 9.491
      - 1
    * - nf_dsb (stretch)
      - 14 dB or less
      - ff
-     - 13.37
-     - 13.37
-     - 13.37
+     - 13.38
+     - 13.38
+     - 13.38
      - 1
    * - nf_dsb (stretch)
      - 14 dB or less
      - ss_hot
-     - 13.52
-     - 13.52
-     - 13.52
+     - 13.54
+     - 13.54
+     - 13.54
      - 1
    * - nf_dsb (stretch)
      - 14 dB or less
      - ff_hot_reshigh
-     - 13.71
-     - 13.71
-     - 13.71
+     - 13.73
+     - 13.73
+     - 13.73
      - 1
    * - iip3 (stretch)
      - -10 dBm or more
      - tt
-     - -13.49
-     - -13.49
-     - -13.49
+     - -13.52
+     - -13.52
+     - -13.52
      - 1
    * - iip3 (stretch)
      - -10 dBm or more
      - ss
-     - -14.7
-     - -14.7
-     - -14.7
+     - -14.72
+     - -14.72
+     - -14.72
      - 1
    * - iip3 (stretch)
      - -10 dBm or more
      - ff
-     - -12.79
-     - -12.79
-     - -12.79
+     - -12.82
+     - -12.82
+     - -12.82
      - 1
    * - iip3 (stretch)
      - -10 dBm or more
      - ss_hot
-     - -11.91
-     - -11.91
-     - -11.91
+     - -11.92
+     - -11.92
+     - -11.92
      - 1
    * - iip3 (stretch)
      - -10 dBm or more
      - ff_hot_reshigh
-     - -12.23
-     - -12.23
-     - -12.23
+     - -12.27
+     - -12.27
+     - -12.27
      - 1
    * - loop_error
      - -30 to 30 mV
      - tt
-     - -14.82
-     - -2.306
-     - 9.23
+     - -12.89
+     - -2.884
+     - 9.896
      - 30
    * - loop_error
      - -30 to 30 mV
      - ss
-     - -16.44
-     - -2.734
-     - 9.454
-     - 30
-   * - loop_error
-     - -30 to 30 mV
-     - ff
      - -14.08
-     - -1.984
-     - 9.406
+     - -3.445
+     - 10.69
+     - 30
+   * - loop_error
+     - -30 to 30 mV
+     - ff
+     - -12.33
+     - -2.516
+     - 9.718
      - 30
    * - loop_error
      - -30 to 30 mV
      - ss_hot
-     - -15.15
-     - -2.369
-     - 9.258
+     - -13.16
+     - -2.984
+     - 10.27
      - 30
    * - if_output_dc
      - 0.3 V or more
      - tt
-     - 0.6224
-     - 0.6402
-     - 0.6604
+     - 0.6167
+     - 0.635
+     - 0.655
      - 30
    * - if_output_dc
      - 0.3 V or more
      - ss
-     - 0.4691
-     - 0.4875
-     - 0.5124
+     - 0.4618
+     - 0.482
+     - 0.5056
      - 30
    * - if_output_dc
      - 0.3 V or more
      - ff
-     - 0.7805
-     - 0.7975
-     - 0.8151
+     - 0.775
+     - 0.7923
+     - 0.8111
      - 30
    * - if_output_dc
      - 0.3 V or more
      - ss_hot
-     - 0.557
-     - 0.5739
-     - 0.5917
+     - 0.5522
+     - 0.5687
+     - 0.588
      - 30
    * - tail_headroom
      - 0.25 V or more
      - tt
-     - 0.3408
-     - 0.3824
-     - 0.4129
+     - 0.3412
+     - 0.3805
+     - 0.423
      - 30
    * - tail_headroom
      - 0.25 V or more
      - ss
-     - 0.2816
-     - 0.3285
-     - 0.3739
+     - 0.2865
+     - 0.3249
+     - 0.3765
      - 30
    * - tail_headroom
      - 0.25 V or more
      - ff
-     - 0.3682
-     - 0.4075
-     - 0.4382
+     - 0.3679
+     - 0.4056
+     - 0.4462
      - 30
    * - tail_headroom
      - 0.25 V or more
      - ss_hot
-     - 0.3023
-     - 0.3389
-     - 0.3676
+     - 0.2998
+     - 0.3365
+     - 0.3766
      - 30
    * - loop_settled_lo_only
      - -1 to 1 mV
      - tt
-     - -0.002
-     - 0.0004267
-     - 0.0016
+     - -0.0018
+     - 0.0001433
+     - 0.0014
      - 30
    * - loop_settled_lo_only
      - -1 to 1 mV
      - ss
-     - -0.0241
-     - -0.01027
-     - -0.0031
+     - -0.0457
+     - -0.01269
+     - -0.0053
      - 30
    * - loop_settled_lo_only
      - -1 to 1 mV
      - ff
-     - 0.0007
-     - 0.0009267
+     - 0.0008
+     - 0.0009667
      - 0.0012
      - 30
    * - loop_settled_lo_only
      - -1 to 1 mV
      - ss_hot
-     - -0.0085
-     - -0.0006667
-     - 0.0025
+     - -0.0066
+     - -0.00139
+     - 0.0019
      - 30
    * - loop_settled_conv
      - -1 to 1 mV
@@ -405,9 +405,9 @@
    * - loop_settled_conv
      - -1 to 1 mV
      - ss
-     - -0.006
-     - -0.006
-     - -0.006
+     - -0.0063
+     - -0.0063
+     - -0.0063
      - 1
    * - loop_settled_conv
      - -1 to 1 mV
