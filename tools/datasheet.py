@@ -8,6 +8,12 @@ import os
 import sys
 import tomllib
 
+try:
+    from . import model_bench as bench
+except ImportError:
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import model_bench as bench
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "fallow_mixer.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "fallow_mixer.toml")
@@ -86,18 +92,12 @@ PORTS = [("RF input, rfp to rfn", 2.400e9, "z_rf"), ("LO input, lop to lon", 2.3
 
 def printed(path, name):
     """The last 'name = number' of a run's log."""
-    found = None
     with open(path, encoding="utf-8", errors="replace") as stream:
-        for line in stream:
-            parts = line.split("=")
-            if len(parts) == 2 and parts[0].strip() == name:
-                try:
-                    found = float(parts[1].split()[0])
-                except (ValueError, IndexError) as error:
-                    raise TableError(f"{path}: cannot read {line.strip()!r}") from error
-    if found is None or not math.isfinite(found):
-        raise TableError(f"{path}: no figure {name}")
-    return found
+        text = stream.read()
+    try:
+        return bench.value(text, name)
+    except bench.BenchError as error:
+        raise TableError(f"{path}: {error}") from error
 
 
 def ports_table(folder, corners):
