@@ -7,17 +7,18 @@ an LO at 2.390 GHz, available at -10 dBm from 100 ohm, and gives a 10 MHz differ
 2 pF on each pin. It runs from 1.7 to 1.9 V over -40 to 85 C and draws 3.39 mA at tt, and at most
 0.20 uA when powered down at 85 C (the release run, extracted macro).
 
-The mixer is a Gilbert cell with current bleeding. Each side of the NMOS transconductor (1.0 mA a
+The mixer is a Gilbert cell with current bleeding. Each side of the NMOS transconductor (1.01 mA a
 side) has its own class-A LO amplifier, a PMOS pair with res_high_po loads whose tail current
 returns through an lvt PMOS cascode into that side's transconductor drain. Most of the
-transconductor's current is bled this way, so the switching quad carries only 0.16 mA a side and
-the 2.18 kohm IF loads keep a high resistance. The LO stage lifts the -10 dBm LO to 0.33 V peak
+transconductor's current is bled this way, so the switching quad carries only 0.163 mA a side and
+the 2.18 kohm IF loads keep a high resistance (the currents from ``make op`` at tt, schematic). The LO stage lifts the -10 dBm LO to 0.33 V peak
 differential at the quad gates at tt (the model bench's fit run in the release run, extracted macro),
 so the quad switches hard. The quad current is the small difference
 of two large currents, so a common-mode loop senses the IF common mode against a replica of the
 IF load and trims the bleed. Source followers buffer the IF outputs.
 
-The macro is drawn by klayout.db scripts and measures 200 x 162 um (32,400 um2), with the core
+The macro is drawn by klayout.db scripts and measures 200 x 162 um (32,400 um2, the area figure of
+``signoff run signoff/fm_top.toml``), with the core
 (transconductor, quad, both LO stages and the IF loads) in its middle and the input couplings,
 followers, bias and common-mode loop around it. Every figure below comes from runs of the whole
 macro extracted from its layout, unless it says otherwise.

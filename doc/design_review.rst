@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was built, and a second review of the plan followed
 once the first cut was under way. A third review covered the drawn macro and the quadrature pair. Every finding that held is a row below, with what now covers
-it. The figures come from schematic runs of the project's testbenches, named in each row. Rows
+it. The figures come from runs of the project's testbenches named in each row: the first two
+reviews' on the schematic, the later ones' on the extracted macro unless the row says otherwise. Rows
 that name ``signoff run`` were judged by the whole configuration at every corner and sample
 that the row gives.
 
@@ -319,8 +320,9 @@ yet; each is listed here with the test that will cover it there.
    * - Q4
      - high
      - fm_iq's mismatch sets at three corners would take about 300 CPU-minutes in CI.
-     - Open for fm_iq. This stop keeps CI inside its budget and ``.ci/run`` now prints its wall and
-       CPU time (below).
+     - Open for fm_iq. With the macro drawn, ``.ci/run`` on a clean clone takes 18.1 minutes and 110
+       CPU-minutes on 8 cores, and it prints its wall and CPU time; fm_iq's runs must fit in the
+       rest.
      - ``.ci/run``'s last line.
    * - Q5
      - high
@@ -345,11 +347,11 @@ yet; each is listed here with the test that will cover it there.
      - medium
      - The README, the design notes and R6 said that the loop, following the tones' beat, sets the
        intercept, from runs that do not show it.
-     - Transistor two-tone runs at 1, 3 and 6 MHz spacing and runs with the loop held still were
-       made and the text now says what they show (design notes, "The intercept and the
-       common-mode loop"). With the loop held the transistors read -11.0 dBm
-       with equal products at 1 and 6 MHz, and the loop lowers the intercept by about 2 dB at every
-       spacing. The model reads within 1 dB at 1, 3 and 6 MHz (-0.89, -0.22 and +0.52 dB) and is
+     - Transistor two-tone runs of the extracted macro at tt at 1, 3 and 6 MHz spacing and runs
+       with the loop held still were made, and the text now says what they show (design notes,
+       "The intercept and the common-mode loop"). With the loop held the transistors read -11.0
+       dBm with equal products at 1 and 6 MHz, and the loop lowers the intercept by about 2 dB at
+       every spacing. The model reads within 1 dB at 1, 3 and 6 MHz (-0.89, -0.22 and +0.52 dB) and is
        kept as fitted; three trial fits of its static nonlinearity are recorded in the notes.
      - ``make records`` (doc/records.rst): transistor and model intercepts at 1, 3 and 6 MHz
        spacing at tt, within 1 dB.
@@ -357,7 +359,7 @@ yet; each is listed here with the test that will cover it there.
 Review of the release
 ---------------------
 
-These came from a clean clone of the release run as a new user would, its CI run, and two-tone
+These came from a clean clone of the release used as a new user would, its CI run, and two-tone
 runs of the extracted core at other spacings.
 
 .. list-table::

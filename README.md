@@ -3,14 +3,15 @@
 fallow-mixer is a 2.4 GHz double-balanced downconversion mixer, a hard macro for SKY130 made for a
 low-power ISM receiver that power-gates its front end between packets. It takes RF at 2.400 GHz and
 an LO at 2.390 GHz and gives a 10 MHz differential IF. It runs from 1.7 to 1.9 V over -40 to 85 C
-and has a power-down pin. The whole macro is drawn: 200 x 162 um (32,400 um2), with its pins on
-metal at the edges and vdd and vss straps on metal 4.
+and has a power-down pin. The whole macro is drawn: 200 x 162 um (32,400 um2, the area figure of
+`signoff run signoff/fm_top.toml`), with its pins on metal at the edges and vdd and vss straps on metal 4.
 
 ## Results
 
 `signoff run --release` ends in SIGNOFF PASS on all three configurations. `signoff/pending` holds
-two own rows: the stretch row iip3, which is unmet and gates nothing, and a tool row for resistor
-contacts that signoff does not check (see "Extraction").
+three own rows: the stretch row iip3, which is unmet and gates nothing, a tool row for resistor
+contacts that signoff does not check (see "Extraction"), and the quadrature I/Q pair with its LO
+divider, which the specification names as later work and which is not built yet.
 
 Every row runs on the whole macro extracted: Magic's netlist of `build/gds/fm_top.gds` through
 signoff, its gate fingers folded back into the schematic's devices and every capacitor kept
@@ -74,8 +75,8 @@ main curves.
 The mixer is a Gilbert cell with current bleeding through a class-A LO amplifier on each side of the
 transconductor. Each side's LO stage (a PMOS pair with a PMOS tail and res_high_po loads) returns
 its current through an lvt PMOS cascode into the transconductor drain, and its outputs drive that
-side's quad pair directly. The transconductor carries 1.0 mA a side, of which about 0.86 mA is bled,
-so the quad carries 0.16 mA and the IF loads keep a high resistance. A weak LO (-10 dBm available)
+side's quad pair directly. The transconductor carries 1.01 mA a side, of which 0.85 mA is bled,
+so the quad carries 0.163 mA and the IF loads keep a high resistance (`make op` at tt, schematic). A weak LO (-10 dBm available)
 switches the quad hard because the LO stage amplifies it. A slow common-mode loop holds the quad
 current, which would otherwise be the small difference of two large currents.
 
