@@ -77,8 +77,8 @@ signoff: pending pex lef model
 
 test: tools-test signoff
 
-# each short testbench once at every crossing outside CI, JOBS runs at a time (default 2)
-# (writes doc/crossings.rst, and fails on a miss)
+# each short testbench of the mixer and of the I/Q pair once at every crossing outside CI, JOBS runs
+# at a time (default 2) (writes doc/crossings.rst, and fails on a miss)
 .PHONY: crossings
 crossings: pex model
 	JOBS=$(JOBS) python3 tools/crossings.py
@@ -98,15 +98,23 @@ offset: venv
 	python3 tools/offset_breakdown.py --corner tt --sens build/offset/sens --draws build/offset/draws
 
 # records too long for CI, JOBS runs at a time (default 2): the model's curves at every corner with
-# transistor points at tt, and a transistor two-tone run (writes doc/records.rst, failures too)
+# transistor points at tt, and a transistor two-tone run; the I/Q pair's divider sensitivity over LO2
+# frequency and power (-30 to 0 dBm in 3 dB steps) and 30 mismatch runs of iq_conv at tt, ss and ff
+# (writes doc/records.rst, failures too)
 RECORD_CORNERS := tt,ss,ff,ss_hot,ff_hot_reshigh
+SENSE_HZ := 4.0e9,4.2e9,4.4e9,4.6e9,4.78e9,5.0e9,5.2e9,5.4e9,5.6e9
+SENSE_WATTS := 1e-6,2e-6,3.98e-6,7.94e-6,1.58e-5,3.16e-5,6.31e-5,1.26e-4,2.51e-4,5.01e-4,1e-3
 .PHONY: records
 records: pex model
 	@status=0; \
 	signoff sim signoff/fallow_mixer.toml records --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/model || status=1; \
 	signoff sim signoff/fallow_mixer.toml two_tone --corner tt --out build/records/two_tone || status=1; \
+	signoff sim signoff/fm_iq.toml lodiv_sense --corner tt,ss,ff --samples 0 --at flo2=$(SENSE_HZ) \
+		--at plo2=$(SENSE_WATTS) -j $(JOBS) --out build/records/iq_sense || status=1; \
+	signoff sim signoff/fm_iq.toml iq_conv --corner tt,ss,ff --samples 30 -j $(JOBS) --out build/records/iq_conv || status=1; \
 	python3 tools/records.py --collect build/records/model/spec/records \
-		--two-tone build/records/two_tone/spec/two_tone/tt || status=1; \
+		--two-tone build/records/two_tone/spec/two_tone/tt --iq-sense build/records/iq_sense/spec/lodiv_sense \
+		--iq-conv build/records/iq_conv/spec/iq_conv || status=1; \
 	exit $$status
 
 # port impedances at every corner on the extracted macro, for the datasheet (doc/datasheet_ports.rst)

@@ -98,7 +98,7 @@ class LoOnlyTest(unittest.TestCase):
         lo = np.sin(2 * math.pi * figures.F_LO * time)
         vectors = {
             "v(ifp)": 0.55 + 6e-3 + 1e-3 * lo, "v(ifn)": np.full_like(time, 0.55),
-            # 0.1 mV peak across 100 ohm differential is -83.0 dBm
+            # 0.1 mV peak across 100 ohm differential is -73.0 dBm
             "v(rfp)": 0.05e-3 * lo, "v(rfn)": -0.05e-3 * lo,
             "idd": np.full_like(time, 3.2e-3),
             "v(xdut.ifp_i)": np.full_like(time, 1.35), "v(xdut.ifn_i)": np.full_like(time, 1.33),

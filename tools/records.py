@@ -1,5 +1,6 @@
 """Records too long for CI: the model's gain against LO and RF power, its compression and intercept at one
-corner, with transistor points at tt; and, with --collect, the table of every corner's records."""
+corner, with transistor points at tt; and, with --collect, the table of every corner's records with the
+I/Q pair's."""
 
 import argparse
 import csv
@@ -9,11 +10,13 @@ import sys
 import numpy as np
 
 try:
+    from . import iq_records
     from . import model_bench as bench
     from . import model_fit as fit
     from .waveform import WaveformError
 except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import iq_records
     import model_bench as bench
     import model_fit as fit
     from waveform import WaveformError
@@ -125,7 +128,7 @@ def read_csv(path):
     return rows[0], [[float(value) for value in row] for row in rows[1:]]
 
 
-def collect(records, two_tone, output, command):
+def collect(records, two_tone, output, command, iq_sense, iq_conv):
     lines = [
         "Records",
         "=======",
@@ -206,6 +209,15 @@ def collect(records, two_tone, output, command):
     except (OSError, bench.BenchError) as error:
         failures.append(f"tt: no two-tone spacing comparison ({error})")
 
+    try:
+        intro, tables, missed = iq_records.sections(iq_sense, iq_conv, command)
+        lines += intro
+        for title, rows in tables:
+            lines += table(title, rows)
+        failures += missed
+    except (OSError, WaveformError) as error:
+        failures.append(f"I/Q pair: no records ({error})")
+
     if failures:
         lines += ["Failures", "--------", ""] + [f"- {failure}" for failure in failures] + [""]
     with open(output, "w", encoding="ascii") as stream:
@@ -226,14 +238,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--collect", metavar="FOLDER", help="records run folders, one per corner")
     parser.add_argument("--two-tone", metavar="FOLDER", help="the transistor two-tone run folder at tt")
+    parser.add_argument("--iq-sense", metavar="FOLDER", help="the run folders of lodiv_sense")
+    parser.add_argument("--iq-conv", metavar="FOLDER", help="the run folders of iq_conv with samples")
     parser.add_argument("--write", metavar="FILE", default="doc/records.rst")
     parser.add_argument("--command", default="make records")
     arguments = parser.parse_args()
     try:
         if arguments.collect:
-            if not arguments.two_tone:
-                parser.error("--collect needs --two-tone")
-            return collect(arguments.collect, arguments.two_tone, arguments.write, arguments.command)
+            if not (arguments.two_tone and arguments.iq_sense and arguments.iq_conv):
+                parser.error("--collect needs --two-tone, --iq-sense and --iq-conv")
+            return collect(arguments.collect, arguments.two_tone, arguments.write, arguments.command,
+                           arguments.iq_sense, arguments.iq_conv)
         return run(parser)
     except (bench.BenchError, WaveformError, fit.FitError, OSError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
