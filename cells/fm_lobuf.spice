@@ -36,18 +36,26 @@ xcpn gpn pren sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * gate bias, 20 kohm, which puts the coupling corner near 20 MHz
 * Each pmos gate is biased at the mean of its output, so the pmos carries on average what its nmos
 * carries and the output sits a pmos Vsg below vdd.
-xrfp outn gpp vss sky130_fd_pr__res_high_po w=0.35 l=20.56
-xrfn outp gpn vss sky130_fd_pr__res_high_po w=0.35 l=20.56
+xrfp fbn gpp vss sky130_fd_pr__res_high_po w=0.35 l=20.56
+xrfn fbp gpn vss sky130_fd_pr__res_high_po w=0.35 l=20.56
 * vgn comes from one replica in fm_iqbias for both buffers, so its error moves I and Q alike
 xrbp vgn gnp vss sky130_fd_pr__res_high_po w=0.35 l=20.56
 xrbn vgn gnn vss sky130_fd_pr__res_high_po w=0.35 l=20.56
 
 * power-down
-* With the tail off the self-biased pmos would leave the outputs floating, so they are pulled to vdd.
-* inverter for the pull-ups, smallest size with the pfet at L 0.5 for leakage
+* The outputs are held at vss, near where they run, and not at vdd: from vdd they fell by 1 V at
+* wake and drove the LO stage gates 0.8 V below vss through the coupling. The pmos gates are held at
+* vdd with their bias resistors cut, so nothing conducts.
+* inverter, smallest size with the pfet at L 0.5 for leakage
 xpdinvp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdinvn pd_b pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* smallest device, as nothing pulls against it
-xpup outp pd_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpun outn pd_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output pull-downs, smallest size, as nothing pulls against them
+xpdp outp pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn outn pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias switches, a few kohm in series with the 20 kohm
+xswp outp pd_b fbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn outn pd_b fbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pmos gate pull-ups, L 0.5 for leakage onto the gates in operation
+xgup gpp pd_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgun gpn pd_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fm_lobuf

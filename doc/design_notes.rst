@@ -539,3 +539,116 @@ sends into both sides and with the gain's sensitivity to the quad current, which
 from the DC fits as they are. The model is kept as fitted, since it reads within 1 dB at every
 spacing; a model whose loop term matched would need those two terms fitted from RF runs.
 
+
+The quadrature pair
+-------------------
+
+These notes come from building fm_iq. Its two cores are the drawn core's folded extraction and every
+other block is a schematic with estimated wire loads. Where a note names a copy of a deck, ngspice
+ran the project's deck with the corner's model files in front of it outside signoff (the same files
+that signoff includes), on the same netlists.
+
+Divider clamp released before the tail line rose
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clamp of fm_lodiv let go through an RC from pd, about 15 ns after pd fell. fm_iqbias
+brings vbn_div to 90 % only 21 to 23 ns after pd falls, and the clock gates were still near vdd, so
+the ring lost the clamped state and started from rounding at 43 ns (an early divider-alone deck at
+tt, since replaced by lodiv). The release is now timed by the tail line itself: a half finger of the vbn_div diode
+discharges a 0.2 pF node that was held at vdd in power-down, and two inverters turn that into a
+sharp release 11 to 16 ns after the line has risen, however slowly it rises. The clock gates are
+tied to vcm_clk until then, so the ring regenerates from the first cycle.
+
+Clock pair mismatch at L 0.15 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan sized the clock pair from a pair mismatch of 4.75 mV um, which gives 1.9 mV one sigma at
+6 um2. Mismatch runs of a W 40, L 0.15 um pair in the kit read 3.0 mV. At L 0.3 um the kit is
+nearer the rule, and the clock pair is now W 60, L 0.3 um (18 um2), 1.3 mV one sigma. A copy of the
+lodiv deck at ss with 1 mV in series with one clock gate moves the Q phase by 0.19 degree, so the
+clock pairs remain the largest part of the divider's quadrature error.
+
+Leakage of the divider's header and common-mode follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A W 20, L 0.15 um pfet header over each latch's loads leaked 0.54 uA at ff, 85 C with pd high, and
+the vcm_clk follower leaked 0.9 uA through its pfet. The headers are now L 0.5 um (W 60 um, 63 mV
+of drop at 0.4 mA), and the follower's sink is an nfet on vbn_div, which is off in power-down.
+iq_pd reads 0.42 to 0.68 uA for the whole pair at 85 C.
+
+LO2 ramp left an offset on the clock coupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first lodiv deck read 0.66 degree of quadrature error at tt with no mismatch. LO2 was ramped
+over 2 ns, 9.56 of its periods, and a ramp that ends part way through a period has a mean. Through
+fm_acin's 5 kohm and 3.3 pF it leaves about 3.5 mV of differential offset on the clock gates, which
+decays in 17 ns and shifts one latch's switching point against the other's. Every LO2 and RF ramp
+of the pair's decks now spans a whole number of periods. The set start state also leaves an offset
+there: a copy of the lodiv deck run to 200 ns at tt read 0.43, -0.04, -0.15, 0.01 and 0.00 degree
+with the window opening at 10, 20, 40, 80 and 120 ns, and under 0.03 degree from 60 ns, so the
+window opens at 60 ns.
+
+One-stage LO buffer too weak for the real divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fm_lobuf was one CML pair (W 20 um, 1.5 mA, 0.67 kohm loads). Driven by a stand-in latch
+with 0.4 V of single-ended swing into the single mixer's LO input it gave 0.36 to 0.40 V at the stage
+gates (a first buffer deck, not kept), but inside fm_iq the real divider swings only about 0.31 V single-ended at 4.78 GHz, did not
+switch the pair, and the lodiv deck read 270 mV at tt. The W 20 pair also slowed the divider's
+free-running frequency to 2.24 GHz at tt. A resistor-loaded two-stage buffer (0.3 mA pre-driver and
+1.7 mA output pair) reached 364 mV at tt and 313 mV at ss_hot. The buffer now has a W 10 um
+pre-driver (0.4 mA, 2.5 kohm) and a push-pull output: an nmos pair on a 1.1 mA tail, and a pmos on
+each output whose gate is AC-coupled from the pre-driver and biased through 20 kohm at the mean of
+its output, so each pmos pushes into the output whose nmos is off. It gives 0.39 V or more at the
+stage gates at every corner at 1.51 mA a buffer at tt (lodiv through signoff), and the divider runs
+free at 2.55 GHz at tt.
+
+Buffer bias replicas set the quadrature at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``signoff run signoff/fm_iq.toml`` with the push-pull buffer missed lo_quadrature at ss:
+0.95 degree one sigma, worst -2.04 degree (ss sample 17), two of the 90 runs outside 2 degrees,
+against 0.40 and 0.37 degree one sigma at tt and ff. Copies of the lodiv deck at ss with mismatch
+left on in one block at a time (16 seeds) put 0.78 degree on the buffers and 0.50 degree on the
+divider. Single changes to one buffer in a copy at ss moved the Q phase by 0.06 degree per percent
+of the current in its output nmos gate replica (25 uA in half a tail finger, a W 4, L 0.5 um pfet
+mirror and 12 kohm, each buffer with its own), 0.14 degree per percent of its output tail and
+0.08 degree per percent of one pre-driver load, and the replica's small devices mismatch by several
+percent. There is now one replica in fm_iqbias for both buffers, so its error moves I and Q alike,
+and the pre-driver loads are twice the area. The buffers' share fell to 0.15 degree one sigma and
+the whole to 0.48 degree at ss (16 seeds each). A first edit of that move named the replica's node
+like the vbn_div mirror's gate in fm_iqbias and put 0.93 V on the stage gates at ss, which the
+lodiv deck showed at once.
+
+Divider's tail and clock pairs at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider's 0.50 degree one sigma at ss is twice its 0.25 degree at tt. Copies of the lodiv deck
+at ss moved the Q phase by 0.37 degree per percent of one latch's tail current (0.22 at tt) and by
+0.19 degree per mV at one clock gate, while a percent of one load moved it by 0.04 degree and a
+mV at a sense or hold pair by 0.01 degree. A slow latch turns current into delay, so the tails
+matter most at ss. The whole chain meets its 0.6 degree budget at ss as it is, and the tails are
+left at the bias line's finger.
+
+vcm_lo slow with two LO couplings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vcm_lo biases both paths' LO coupling cells, about 14 pF with their decoupling. From fm_bias's
+20 uA replica alone it settled within 10 mV 2.0 us after pd fell at ff_hot_reshigh, in a scratch
+deck of fm_bias, fm_iqbias with its second replica disconnected, both buffers and four coupling cells
+(not kept in the project). fm_iqbias drives the same node with the same
+replica at twice the current, and the two agree within 2.7 mV at every corner (op of that deck).
+vcm_lo then settled in 0.54 to 0.88 us with the first, one-stage buffers; the README gives iq_wake
+for the pair as built.
+
+LO buffers kicked the stage gates below vss at wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The push-pull buffers first held their outputs at vdd in power-down. At wake, vcm_lo rose and lifted
+the floating outputs through the coupling to 2.1 to 2.4 V, and when the tails came on the outputs
+fell to their 0.5 to 1.0 V operating level. A copy of the iq_wake deck saving the LO nodes read the
+stage gates down to -0.84 V at ss (-0.68 V at tt, -0.55 V at ff_hot_reshigh), with 2.5 V between an
+LO pair's source and gate, past what its thin oxide is rated for. The outputs are now held at vss
+in power-down, near their operating level, with each pmos gate held at vdd and its bias resistor
+cut by a switch, so nothing conducts. The same copy reads the stage gates no lower than -4 mV and at
+most 1.49 V between source and gate at the three corners, and the gate amplitude 4 mV lower.
