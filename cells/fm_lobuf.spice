@@ -23,9 +23,11 @@ xnn outp gnn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 p
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=88 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
 * 5 kohm against the tail's own gate capacitance keeps its 4.78 GHz drain kick off the shared vbn_div
 xrg vbn_div vbn vss sky130_fd_pr__res_high_po w=0.69 l=9.5
-* pmos pair, W 24; 20 and 32 both give 1% less swing
-xpp outn gpp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xpn outp gpn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* pmos pair, W 24 hvt
+* hvt because the outputs sit at vss in power-down, where four standard pfets of this size leaked
+* 3.6 uA at ff, 85 C, res high; hvt costs 10 to 30 mV of LO at the stage gates
+xpp outn gpp vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xpn outp gpn vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * coupling, 0.29 pF, about four times the gate behind it; 0.39 pF adds 0.3%
 xcnp gnp prep sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -650,5 +650,8 @@ fell to their 0.5 to 1.0 V operating level. A copy of the iq_wake deck saving th
 stage gates down to -0.84 V at ss (-0.68 V at tt, -0.55 V at ff_hot_reshigh), with 2.5 V between an
 LO pair's source and gate, past what its thin oxide is rated for. The outputs are now held at vss
 in power-down, near their operating level, with each pmos gate held at vdd and its bias resistor
-cut by a switch, so nothing conducts. The same copy reads the stage gates no lower than -4 mV and at
-most 1.49 V between source and gate at the three corners, and the gate amplitude 4 mV lower.
+cut by a switch. The same copy reads the stage gates no lower than -4 mV and at most 1.49 V between
+source and gate at the three corners, and the gate amplitude 4 mV lower. With vdd across them in
+power-down, the four output pmos (W 24, L 0.15 um) then leaked 3.6 uA at ff_hot_reshigh, 85 C
+(``signoff run signoff/fm_iq.toml``), against 0.68 uA before, so they are now pfet_01v8_hvt, which
+reads 0.69 uA there and 10 to 30 mV less LO at the stage gates (copies of iq_pd and lodiv).
