@@ -284,8 +284,9 @@ These came from the model's own runs against the transistors while it was built.
 Review of the drawn macro and the quadrature pair
 -------------------------------------------------
 
-Q1 to Q4 and Q6 concern fm_iq, the quadrature pair, which is the plan's next step and is not built
-yet; each is listed here with the test that will cover it there.
+Q1 to Q4 and Q6 concern fm_iq, the quadrature pair. Their figures come from ``signoff run
+signoff/fm_iq.toml`` at commit deea35f, with both cores extracted and every other block a schematic
+with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -300,29 +301,41 @@ yet; each is listed here with the test that will cover it there.
      - critical
      - A 1.0 mA CML buffer puts only about 0.26 V on the LO stage gates through the 3 pF coupling
        (about 0.30 pF a side), no more than -10 dBm gives the single mixer.
-     - Open, fm_iq is not built. The plan sizes each buffer near 1.5 mA or DC-couples it onto the
-       gates, with the current budget at 10.7 mA at tt.
-     - To come with fm_iq: the divider bench's LO amplitude at the stage gates at every corner, the
-       fm_iq gain rows and its supply current at tt.
+     - fm_lobuf is a W 10 pre-driver and a push-pull output stage, 1.46 mA at tt, whose tail
+       current drives the coupled gates twice; a one-stage 1.5 mA buffer read 270 mV with the real
+       divider (design notes, "One-stage LO buffer too weak for the real divider"). The stage gates
+       get 375 to 448 mV over the corners, and fm_iq draws 10.68 mA at tt.
+     - lo_gate_amplitude (350 mV or more, lodiv at every corner), iq_conv_gain at every corner and
+       iq_idd (12 mA or less at tt).
    * - Q2
      - high
      - A 1 degree one-sigma quadrature budget cannot hold a 2 degree worst-of-runs row.
-     - Open, fm_iq is not built. The plan holds 0.6 degrees one sigma and a clock pair of about
-       2 mV one sigma.
-     - To come with fm_iq: lo_quadrature and iq_phase_error over mismatch runs.
+     - Clock pairs W 60, L 0.3 um (18 um2, 1.3 mV one sigma, because the kit's pairs at L 0.15 um
+       read worse than 4.75 mV um), and one gate-bias replica for both buffers. The stage gates read
+       0.37, 0.55 and 0.35 degree one sigma at tt, ss and ff (lodiv, 30 samples each, worst 1.20
+       degrees) and the IF 0.62 degree at tt (iq_conv, 12 samples, worst -1.12 degrees). The first
+       cut read 0.95 degree at ss and missed (design notes, "Buffer bias replicas set the
+       quadrature at ss").
+     - lo_quadrature (30 samples at tt, ss and ff) and iq_phase_error (12 samples at tt) in CI;
+       ``make records``: iq_conv with 30 samples at tt, ss and ff.
    * - Q3
      - high
      - fm_iq misses its wake-up: vcm_lo biases twice the coupling capacitance, the buffers' outputs
        jump at wake, and a free-running divider starts at an undefined time.
-     - Open, fm_iq is not built. The plan gives a stronger vcm_lo drive or DC-coupled buffers,
-       defined buffer outputs in power-down and a clamped latch output.
-     - To come with fm_iq: iq_wake_up at every corner with LO2 at its DC bias.
+     - fm_iqbias drives vcm_lo with a second replica at twice fm_bias's current. The buffers'
+       outputs are held at vss in power-down, near their operating level, because from vdd they
+       drove the stage gates 0.8 V below vss at wake. One latch output is clamped with matched
+       dummies on the other three, and the clamp lets go on a delay timed by the tail line. iq_wake
+       reads 0.62 to 1.02 us and the divider running free at 2.26 to 2.90 GHz.
+     - iq_wake_up at every corner with LO2 at its DC bias, and the planted fault
+       tests/faults/div_same_phase.patch, which lo_gate_amplitude catches.
    * - Q4
      - high
      - fm_iq's mismatch sets at three corners would take about 300 CPU-minutes in CI.
-     - Open for fm_iq. With the macro drawn, ``.ci/run`` on a clean clone takes 18.1 minutes and 110
-       CPU-minutes on 8 cores, and it prints its wall and CPU time; fm_iq's runs must fit in the
-       rest.
+     - One iq_conv transient a sample, timed before the rows were written: 60 to 70 s at tt on one
+       thread at 20 ps steps (112 s at 10 ps, which read the gain 0.03 dB lower and the phase and
+       offsets the same). CI runs 12 samples at tt; ``make records`` runs 30 at tt, ss and ff. The
+       whole of ``signoff run signoff/fm_iq.toml`` takes 59 CPU-minutes and 9.6 minutes on 8 cores.
      - ``.ci/run``'s last line.
    * - Q5
      - high
@@ -340,9 +353,10 @@ yet; each is listed here with the test that will cover it there.
      - medium
      - The shared RF gates of fm_iq carry twice the transconductor's input capacitance, so fm_acin's
        3 pF would lose about 1.2 dB.
-     - Open, fm_iq is not built. The plan gives the shared input a coupling cell of its own (about
-       3.6 pF) and keeps fm_acin as signed off.
-     - To come with fm_iq: its gain at every corner with the RF gate amplitude printed.
+     - fm_rfin, fm_acin with 3.6 pF MIMs, for the shared input; fm_acin is unchanged. The gate over
+       the port reads 0.893 against fm_acin's 0.933 on one core at tt (the rfin bench), 0.4 dB, and
+       0.825 to 0.862 in iq_conv over the corners.
+     - iq_conv_gain at every corner, which prints rf_gate_ratio; the rfin bench.
    * - Q7
      - medium
      - The README, the design notes and R6 said that the loop, following the tones' beat, sets the
@@ -423,3 +437,45 @@ Helpers' finds while drawing the leaves
        share the copied devices' orientation.
      - The own rows on the extracted macro (``signoff run signoff/fallow_mixer.toml``).
 
+
+Finds while building the quadrature pair
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - H3
+     - medium
+     - The plan sized the divider's clock pair from an nfet_01v8 pair mismatch of 4.75 mV um. In the
+       kit a W 40, L 0.15 um pair (6 um2) reads 3.0 mV one sigma, not 1.9 mV.
+     - Clock pairs at L 0.3 um, W 60 um (1.3 mV one sigma), where the kit is nearer the rule.
+     - lo_quadrature, 30 samples at tt, ss and ff.
+   * - H4
+     - medium
+     - iq_conv and lodiv start from an operating point with pd low, where the divider sits at its
+       symmetric point and its power-down clamp never acts, so a run without mismatch would start
+       dividing only from rounding.
+     - The decks set the first latch's state by an initial condition and open their windows after
+       the start has settled (60 ns for lodiv, 570 ns for iq_conv). The product's own start from
+       power-down, through the clamp, is what iq_wake runs.
+     - iq_wake at every corner; lodiv without mismatch at every corner.
+   * - H5
+     - low
+     - The plan puts the divider's free-running frequency near 2.39 GHz. With the W 10 pre-driver of
+       fm_lobuf it runs free at 2.54 GHz at tt (2.26 to 2.90 GHz over the corners). A W 14
+       pre-driver brings tt to 2.40 GHz but gave 11 mV less LO at the stage gates at ss_hot.
+     - None: the divider divides 4.78 GHz at -10 dBm at every corner, and the sensitivity record
+       shows where it is most sensitive.
+     - iq_wake (free_running_ghz); ``make records``, lodiv_sense from 4.0 to 5.6 GHz.
+   * - H6
+     - low
+     - tests/test_figures.py said that 0.1 mV peak across 100 ohm is -83.0 dBm; the test asserts
+       -73.0 dBm, which is right.
+     - The comment reads -73.0 dBm.
+     - Read.

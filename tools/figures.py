@@ -186,17 +186,19 @@ def cm_drift(time, common, stop):
 BENCHES = {"conv": conv, "lo_only": lo_only, "noise": noise, "two_tone": two_tone, "wake": wake}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def main(benches=None, label="figures", description=__doc__):
+    """Command line of a figures tool: prints one bench's figures from a run folder."""
+    benches = BENCHES if benches is None else benches
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
     if not arguments.folder:
         parser.error("no run folder: set SIGNOFF_DIR or give --folder")
     try:
-        BENCHES[arguments.bench](arguments.folder)
+        benches[arguments.bench](arguments.folder)
     except WaveformError as error:
-        print(f"figures: {arguments.bench}: {error}", file=sys.stderr)
+        print(f"{label}: {arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,6 +1,5 @@
 """Figures of the fm_iq testbenches, from the waveforms that ngspice wrote."""
 
-import argparse
 import math
 import os
 import sys
@@ -9,11 +8,13 @@ import numpy as np
 
 # works both as tools.iq and as a script
 try:
+    from . import figures
     from .figures import F_IF, F_LO, F_RF, cm_drift
     from .tones import dbm, dc, settle_time, tone, worst
     from .waveform import WaveformError, load
 except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import figures
     from figures import F_IF, F_LO, F_RF, cm_drift
     from tones import dbm, dc, settle_time, tone, worst
     from waveform import WaveformError, load
@@ -259,18 +260,7 @@ BENCHES = {"iq_conv": iq_conv, "lodiv": lodiv, "lodiv_sense": lodiv_sense, "iq_w
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        parser.error("no run folder: set SIGNOFF_DIR or give --folder")
-    try:
-        BENCHES[arguments.bench](arguments.folder)
-    except WaveformError as error:
-        print(f"iq: {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return figures.main(BENCHES, "iq", __doc__)
 
 
 if __name__ == "__main__":

@@ -7,13 +7,14 @@ import re
 import sys
 
 try:
+    from . import model_bench as bench
     from .waveform import WaveformError
 except ImportError:
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import model_bench as bench
     from waveform import WaveformError
 
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 # the rows that iq_conv's samples are held to in CI, as (figure, least, greatest)
@@ -26,25 +27,20 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
-def read_figures(path):
-    """Every 'name = number' line of a run's post log; a line that does not parse is an error."""
+def read_figures(path, names):
+    """The figures of a run's post log that are there, by name; a line that does not parse is an error."""
     try:
         with open(path, encoding="utf-8", errors="replace") as stream:
-            lines = stream.read().splitlines()
+            text = stream.read()
     except OSError as error:
         raise WaveformError(f"{path}: cannot be read ({error.strerror})") from error
     found = {}
-    for line in lines:
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
+    for name in names:
         try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise WaveformError(f"{path}: cannot read {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise WaveformError(f"{path}: {line.strip()!r} is not finite")
-        found[match.group(1)] = value
+            found[name] = bench.value(text, name)
+        except bench.BenchError as error:
+            if not str(error).startswith("no value"):
+                raise WaveformError(f"{path}: {error}") from error
     return found
 
 
@@ -86,7 +82,7 @@ def sensitivity(folder):
             continue
         corner = name.split("_flo2_")[0]
         values = run_parameters(os.path.join(run, "run.sp"), ["flo2", "plo2"])
-        figures = read_figures(os.path.join(run, "post.log"))
+        figures = read_figures(os.path.join(run, "post.log"), ["divides"])
         if "divides" not in figures:
             raise WaveformError(f"{run}: no figure divides")
         key = (corner, round(values["flo2"] / 1e9, 4))
@@ -104,7 +100,8 @@ def mismatch(folder):
         if not match or not os.path.isdir(os.path.join(folder, name)):
             continue
         try:
-            figures = read_figures(os.path.join(folder, name, "post.log"))
+            figures = read_figures(os.path.join(folder, name, "post.log"),
+                                   [row for row, _, _ in MISMATCH_ROWS])
         except WaveformError:
             figures = {}
         runs.setdefault(match.group(1), {})[int(match.group(2))] = figures
