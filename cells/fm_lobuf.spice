@@ -5,8 +5,10 @@
 * W 10 keeps the latch load small, so the ring still runs free at 2.55 GHz at tt
 xpinp pren inp ptail vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpinn prep inn ptail vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* eight fingers of the vbn_div diode, 0.4 mA, for 0.2 V a side at the output gates at ss_hot
-xptail ptail vbn_div vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* twelve fingers of the vbn_div diode, 0.6 mA
+* The pre-driver is slowed by the output gates, so its swing at 2.39 GHz follows its current. Eight
+* fingers left 0.27 V at the stage gates at ss_hot with iref at 16 uA.
+xptail ptail vbn_div vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * 2.5 kohm, 57 um2 each, because a percent of load mismatch moves the Q phase 0.08 degree at ss
 * 3.5 kohm swings more, but there the delay follows the tail current, 0.1 degree of I/Q error per
 * percent of tail mismatch against 0.02 here.
@@ -19,8 +21,8 @@ xrpn vdd pren vss sky130_fd_pr__res_high_po w=2.85 l=20.16
 * nmos pair, W 16 at 0.55 mA a side; wider or narrower changes the swing by under 2%
 xnp outn gnp tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xnn outp gnn tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 22 fingers of the vbn_div diode, 1.1 mA, for 0.40 V at the stage gates at ss_hot
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=88 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96
+* 26 fingers of the vbn_div diode, 1.3 mA, for 0.35 V at the stage gates at ss_hot with iref at 16 uA
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 * 5 kohm against the tail's own gate capacitance keeps its 4.78 GHz drain kick off the shared vbn_div
 xrg vbn_div vbn vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 * pmos pair, W 24 hvt
