@@ -599,9 +599,15 @@ free-running frequency to 2.24 GHz at tt. A resistor-loaded two-stage buffer (0.
 1.7 mA output pair) reached 364 mV at tt and 313 mV at ss_hot. The buffer now has a W 10 um
 pre-driver (0.4 mA, 2.5 kohm) and a push-pull output: an nmos pair on a 1.1 mA tail, and a pmos on
 each output whose gate is AC-coupled from the pre-driver and biased through 20 kohm at the mean of
-its output, so each pmos pushes into the output whose nmos is off. It gives 0.39 V or more at the
-stage gates at every corner at 1.51 mA a buffer at tt (lodiv through signoff), and the divider runs
-free at 2.55 GHz at tt.
+its output, so each pmos pushes into the output whose nmos is off. With 0.4 mA in the pre-driver
+and 1.1 mA in the output tail it gave 0.39 V or more at the stage gates at every corner (lodiv
+through signoff), but ``make crossings`` then read 345, 320, 298 and 271 mV at tt, ss, ff and
+ss_hot with iref at 16 uA, against the plan's 0.35 V. The pre-driver is slowed by the output gates,
+so its swing at 2.39 GHz follows its current: in copies of the lodiv deck at ss_hot and 16 uA, 26 and
+30 output fingers with the pre-driver as it was gave 294 and 312 mV, and 12 pre-driver fingers with
+26 output fingers 354 mV. The buffer now runs 0.6 mA in the pre-driver and 1.3 mA in the output
+tail, 1.85 mA at tt in all, and the stage gates get 475 to 569 mV over the corners at 20 uA
+(``signoff run signoff/fm_iq.toml``). The divider runs free at 2.51 GHz at tt with it.
 
 Buffer bias replicas set the quadrature at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

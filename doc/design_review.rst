@@ -285,7 +285,7 @@ Review of the drawn macro and the quadrature pair
 -------------------------------------------------
 
 Q1 to Q4 and Q6 concern fm_iq, the quadrature pair. Their figures come from ``signoff run
-signoff/fm_iq.toml`` at commit deea35f, with both cores extracted and every other block a schematic
+signoff/fm_iq.toml`` at commit d074f13, with both cores extracted and every other block a schematic
 with estimated wire loads.
 
 .. list-table::
@@ -301,10 +301,11 @@ with estimated wire loads.
      - critical
      - A 1.0 mA CML buffer puts only about 0.26 V on the LO stage gates through the 3 pF coupling
        (about 0.30 pF a side), no more than -10 dBm gives the single mixer.
-     - fm_lobuf is a W 10 pre-driver and a push-pull output stage, 1.46 mA at tt, whose tail
+     - fm_lobuf is a W 10 pre-driver and a push-pull output stage, 1.85 mA at tt, whose tail
        current drives the coupled gates twice; a one-stage 1.5 mA buffer read 270 mV with the real
        divider (design notes, "One-stage LO buffer too weak for the real divider"). The stage gates
-       get 375 to 448 mV over the corners, and fm_iq draws 10.68 mA at tt.
+       get 475 to 569 mV over the corners, 354 mV at ss_hot with iref at 16 uA (a copy of the
+       lodiv deck), and fm_iq draws 11.46 mA at tt.
      - lo_gate_amplitude (350 mV or more, lodiv at every corner), iq_conv_gain at every corner and
        iq_idd (12 mA or less at tt).
    * - Q2
@@ -312,8 +313,8 @@ with estimated wire loads.
      - A 1 degree one-sigma quadrature budget cannot hold a 2 degree worst-of-runs row.
      - Clock pairs W 60, L 0.3 um (18 um2, 1.3 mV one sigma, because the kit's pairs at L 0.15 um
        read worse than 4.75 mV um), and one gate-bias replica for both buffers. The stage gates read
-       0.37, 0.55 and 0.35 degree one sigma at tt, ss and ff (lodiv, 30 samples each, worst 1.20
-       degrees) and the IF 0.62 degree at tt (iq_conv, 12 samples, worst -1.12 degrees). The first
+       0.40, 0.49 and 0.37 degree one sigma at tt, ss and ff (lodiv, 30 samples each, worst -1.11
+       degrees) and the IF 0.64 degree at tt (iq_conv, 12 samples, worst 1.26 degrees). The first
        cut read 0.95 degree at ss and missed (design notes, "Buffer bias replicas set the
        quadrature at ss").
      - lo_quadrature (30 samples at tt, ss and ff) and iq_phase_error (12 samples at tt) in CI;
@@ -326,7 +327,7 @@ with estimated wire loads.
        outputs are held at vss in power-down, near their operating level, because from vdd they
        drove the stage gates 0.8 V below vss at wake. One latch output is clamped with matched
        dummies on the other three, and the clamp lets go on a delay timed by the tail line. iq_wake
-       reads 0.62 to 1.02 us and the divider running free at 2.26 to 2.90 GHz.
+       reads 0.62 to 1.00 us and the divider running free at 2.20 to 2.87 GHz.
      - iq_wake_up at every corner with LO2 at its DC bias, and the planted fault
        tests/faults/div_same_phase.patch, which lo_gate_amplitude catches.
    * - Q4
@@ -335,7 +336,7 @@ with estimated wire loads.
      - One iq_conv transient a sample, timed before the rows were written: 60 to 70 s at tt on one
        thread at 20 ps steps (112 s at 10 ps, which read the gain 0.03 dB lower and the phase and
        offsets the same). CI runs 12 samples at tt; ``make records`` runs 30 at tt, ss and ff. The
-       whole of ``signoff run signoff/fm_iq.toml`` takes 59 CPU-minutes and 9.6 minutes on 8 cores.
+       whole of ``signoff run signoff/fm_iq.toml`` takes 60 CPU-minutes and 9.9 minutes on 8 cores.
      - ``.ci/run``'s last line.
    * - Q5
      - high
@@ -468,10 +469,11 @@ Finds while building the quadrature pair
    * - H5
      - low
      - The plan puts the divider's free-running frequency near 2.39 GHz. With the W 10 pre-driver of
-       fm_lobuf it runs free at 2.54 GHz at tt (2.26 to 2.90 GHz over the corners). A W 14
+       fm_lobuf it ran free at 2.54 GHz at tt (2.26 to 2.90 GHz over the corners). A W 14
        pre-driver brings tt to 2.40 GHz but gave 11 mV less LO at the stage gates at ss_hot.
      - None: the divider divides 4.78 GHz at -10 dBm at every corner, and the sensitivity record
-       shows where it is most sensitive.
+       shows where it is most sensitive. With the final 0.6 mA pre-driver it runs free at 2.51 GHz at
+       tt.
      - iq_wake (free_running_ghz); ``make records``, lodiv_sense from 4.0 to 5.6 GHz.
    * - H6
      - low

@@ -164,7 +164,7 @@ stays in `signoff/pending` as a tool row.
 The noise figure is an estimate from `.noise` at the balanced switching point, because ngspice has
 no periodic noise analysis, and it gates nothing. The crossings of the specification's ranges that
 the corners leave out, and iref at 16 and 24 uA, are recorded in `doc/crossings.rst` (`make
-crossings` on the extracted macro, 80 runs); none misses a row.
+crossings`, 80 runs on the extracted macro and 16 of fm_iq's lodiv); none misses a row.
 
 ## The I/Q pair (fm_iq)
 
@@ -185,11 +185,11 @@ and IF followers. Q lags I by 90 degrees at the IF for RF above the LO.
 |---|---|---|
 | fm_rfin | fm_acin with 3.6 pF MIMs, for two cores' gates | 0 |
 | fm_lodiv | two CML latches in a ring with one crossing, clock pairs of 18 um2, res_high_po loads under pfet headers, one output clamped from power-down until the tail line is up | 0.85 mA |
-| fm_lobuf | W 10 pre-driver, then an nmos pair on a tail with an AC-coupled pmos on each output, so the tail current drives the coupled LO stage gates twice | 1.46 mA each |
+| fm_lobuf | W 10 pre-driver, then an nmos pair on a tail with an AC-coupled pmos on each output, so the tail current drives the coupled LO stage gates twice | 1.85 mA each |
 | fm_iqbias | the tail line vbn_div, the buffers' output gate bias, and a second vcm_lo replica at twice fm_bias's current | 0.31 mA |
 
 The currents are from a copy of the lodiv deck at tt, LO2 applied, with an ammeter in each block's
-supply (10.75 mA in all). The Q buffer takes the Q latch's outputs crossed, so the Q LO leads the I LO by 90 degrees at the
+supply (11.55 mA in all). The Q buffer takes the Q latch's outputs crossed, so the Q LO leads the I LO by 90 degrees at the
 stage gates. Both cores are the drawn core's folded extraction (`build/pex/fm_core.spice`), and
 every other block is a schematic with estimated wire loads; fm_iq itself is not drawn yet.
 
@@ -204,7 +204,7 @@ every other block is a schematic with estimated wire loads; fm_iq itself is not 
 
 `signoff run signoff/fm_iq.toml` ends in SIGNOFF PASS. Its rows are the project's own
 (`signoff/fm_iq.limits.toml`), because the specification names the pair as later work and gives it
-no limits. The figures below are from that run at commit deea35f, on the cores extracted and the
+no limits. The figures below are from that run at commit d074f13, on the cores extracted and the
 rest schematic. One iq_conv transient (a 100 ns window with RF off for the offsets and leakage,
 then RF on at -40 dBm for the gains and phase) took 60 to 70 s at tt alone on one thread, about
 twice a single-mixer run, so CI runs 12 samples of it at tt and `make records` runs 30 at tt, ss
@@ -212,37 +212,39 @@ and ff. The divider bench lodiv keeps its 30 samples at tt, ss and ff.
 
 | row | limit | worst | range |
 |---|---|---|---|
-| iq_function_tt, lower path's gain at tt | 8 dB or more | 15.73 dB | |
-| iq_conv_gain, lower path's gain | 8 dB or more | 12.58 dB, ss_hot | 12.58 to 17.85 dB |
-| iq_gain_imbalance, Q less I, 12 samples at tt | within 0.3 dB | 0.20 dB, sample 5 | -0.12 to 0.20 dB |
-| iq_phase_error, at the IF, 12 samples at tt | within 2 degrees | -1.12 degrees, sample 12 | -1.12 to 1.02 degrees |
-| iq_image_rejection, 12 samples at tt | 30 dB or more | 37.8 dB, sample 1 | 37.8 to 55.3 dB |
-| iq_if_offset, worse path, 12 samples at tt | within 30 mV | -9.91 mV, sample 1 | -9.91 to 8.04 mV |
-| iq_lo_leak, 2.39 and 4.78 GHz at the RF port, 12 samples at tt | -50 dBm or less | -79.9 dBm, sample 9 | -89.7 to -79.9 dBm |
-| lo_quadrature, at the stage gates, 30 samples at tt, ss and ff | within 2 degrees | 1.20 degrees, ss sample 14 | -1.06 to 1.20 degrees |
-| lo_gate_amplitude, weaker path | 350 mV or more | 375 mV, ss_hot | 375 to 448 mV |
-| iq_idd at tt | 12 mA or less | 10.68 mA | |
+| iq_function_tt, lower path's gain at tt | 8 dB or more | 15.76 dB | |
+| iq_conv_gain, lower path's gain | 8 dB or more | 12.63 dB, ff | 12.63 to 17.86 dB |
+| iq_gain_imbalance, Q less I, 12 samples at tt | within 0.3 dB | 0.21 dB, sample 5 | -0.12 to 0.21 dB |
+| iq_phase_error, at the IF, 12 samples at tt | within 2 degrees | 1.26 degrees, sample 2 | -0.89 to 1.26 degrees |
+| iq_image_rejection, 12 samples at tt | 30 dB or more | 37.0 dB, sample 1 | 37.0 to 48.3 dB |
+| iq_if_offset, worse path, 12 samples at tt | within 30 mV | -9.08 mV, sample 1 | -9.08 to 7.65 mV |
+| iq_lo_leak, 2.39 and 4.78 GHz at the RF port, 12 samples at tt | -50 dBm or less | -80.7 dBm, sample 8 | -89.5 to -80.7 dBm |
+| lo_quadrature, at the stage gates, 30 samples at tt, ss and ff | within 2 degrees | -1.11 degrees, ss sample 2 | -1.11 to 0.94 degrees |
+| lo_gate_amplitude, weaker path | 350 mV or more | 475 mV, ss_hot | 475 to 569 mV |
+| iq_idd at tt | 12 mA or less | 11.46 mA | |
 | iq_pd_current at 85 C | 4 uA or less | 0.69 uA, ff_hot_reshigh | 0.42 to 0.69 uA |
-| iq_wake_up, LO2 at its DC bias | 2 us or less | 1.02 us, ss | 0.62 to 1.02 us |
-| iq_loop_settled | within 1 mV | -0.05 mV, ss | -0.05 to -0.01 mV |
+| iq_wake_up, LO2 at its DC bias | 2 us or less | 1.00 us, ss | 0.62 to 1.00 us |
+| iq_loop_settled | within 1 mV | -0.13 mV, ss | -0.13 to -0.01 mV |
 
-The quadrature error at the stage gates is 0.37, 0.55 and 0.35 degree one sigma at tt, ss and ff
-(lodiv, 30 samples each), and at the IF 0.62 degree at tt (iq_conv, 12 samples), inside the plan's
-0.6 degree for the whole chain at tt. With LO2 at its DC bias the divider runs free at 2.54 GHz at
-tt, 2.39 at ss, 2.90 at ff, 2.68 at ss_hot and 2.26 GHz at ff_hot_reshigh (iq_wake). The gain of
+The quadrature error at the stage gates is 0.40, 0.49 and 0.37 degree one sigma at tt, ss and ff
+(lodiv, 30 samples each), inside the plan's 0.6 degree for the chain, and at the IF 0.64 degree at tt
+(iq_conv, 12 samples), where the two cores' own mismatch adds to it. With LO2 at its DC bias the
+divider runs free at 2.51 GHz at tt, 2.37 at ss, 2.87 at ff, 2.68 at ss_hot and 2.20 GHz at
+ff_hot_reshigh (iq_wake). The gain of
 each path and the LO at the stage gates at every corner, without mismatch:
 
 | corner | gain I and Q (dB) | LO at the stage gates (mV) | RF gate over port | supply (mA) | wake-up (us) |
 |---|---|---|---|---|---|
-| tt | 15.73 | 450 | 0.841 | 10.68 | 0.76 |
-| ss | 17.85 | 377 | 0.854 | 10.40 | 1.02 |
-| ff | 12.67 | 417 | 0.825 | 10.87 | 0.62 |
-| ss_hot | 12.58 | 377 | 0.862 | 10.62 | 0.79 |
-| ff_hot_reshigh | 14.49 | 432 | 0.858 | 10.78 | 0.80 |
+| tt | 15.76 | 569 | 0.842 | 11.46 | 0.75 |
+| ss | 17.86 | 483 | 0.855 | 11.10 | 1.00 |
+| ff | 12.63 | 514 | 0.826 | 11.69 | 0.62 |
+| ss_hot | 12.71 | 477 | 0.862 | 11.34 | 0.77 |
+| ff_hot_reshigh | 14.46 | 493 | 0.859 | 11.59 | 0.79 |
 
 The shared coupling keeps the RF gates within 0.4 dB of the single mixer's over the port voltage
-(0.893 against 0.933 at tt, the rfin bench). The gain at tt is 0.25 dB below the single macro's
-15.98 dB, which is extracted whole. At iref 24 uA every current scales by 1.2, about 12.8 mA. The
+(0.893 against 0.933 at tt, the rfin bench). The gain at tt is 0.22 dB below the single macro's
+15.98 dB, which is extracted whole. At iref 24 uA every current scales by 1.2, so the pair would draw about 13.8 mA (scaled, not
+simulated). The
 divider's sensitivity from 4.0 to 5.6 GHz and the mismatch runs at ss and ff are in
 `doc/records.rst`, and the crossings of lodiv in `doc/crossings.rst`.
 
