@@ -99,11 +99,11 @@ offset: venv
 
 # records too long for CI, JOBS runs at a time (default 2): the model's curves at every corner with
 # transistor points at tt, and a transistor two-tone run; the I/Q pair's divider sensitivity over LO2
-# frequency and power (-30 to 0 dBm in 3 dB steps) and 30 mismatch runs of iq_conv at tt, ss and ff
+# frequency and power (-45 to 0 dBm in 3 dB steps) and 30 mismatch runs of iq_conv at tt, ss and ff
 # (writes doc/records.rst, failures too)
 RECORD_CORNERS := tt,ss,ff,ss_hot,ff_hot_reshigh
 SENSE_HZ := 4.0e9,4.2e9,4.4e9,4.6e9,4.78e9,5.0e9,5.2e9,5.4e9,5.6e9
-SENSE_WATTS := 1e-6,2e-6,3.98e-6,7.94e-6,1.58e-5,3.16e-5,6.31e-5,1.26e-4,2.51e-4,5.01e-4,1e-3
+SENSE_WATTS := 3.16e-08,6.31e-08,1.26e-07,2.51e-07,5.01e-07,1e-06,2e-06,3.98e-06,7.94e-06,1.58e-05,3.16e-05,6.31e-05,0.000126,0.000251,0.000501,0.001
 .PHONY: records
 records: pex model
 	@status=0; \

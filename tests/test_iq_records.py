@@ -65,7 +65,8 @@ class FolderTest(unittest.TestCase):
         lines, tables, failures = iq_records.sections(self.folder / "sense", self.folder / "conv", "make records")
         sense, conv = tables
         self.assertEqual(sense[1][0], ("LO2 (GHz)", "tt", "ss"))
-        self.assertEqual(sense[1][1], ("4.78", "-10.0", "-20.0"))
+        # ss divides at the bottom of its sweep, so its threshold may lie lower
+        self.assertEqual(sense[1][1], ("4.78", "-10.0", "-20.0 or lower"))
         self.assertEqual(conv[1][1][:2], ("tt", "3"))
         # the worst phase error by magnitude is sample 2's, whichever sample comes first
         self.assertIn("-2.5 (#2)", conv[1][1])

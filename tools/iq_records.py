@@ -139,7 +139,12 @@ def sections(sense_folder, conv_folder, command):
                 failures.append(f"sensitivity at {corner}, {frequency:.2f} GHz: not run")
                 continue
             lowest, stray = lowest_dividing(points)
-            row.append("does not divide" if lowest is None else f"{lowest:.1f}")
+            if lowest is None:
+                row.append("does not divide")
+            elif lowest == min(power for power, _ in points):
+                row.append(f"{lowest:.1f} or lower")
+            else:
+                row.append(f"{lowest:.1f}")
             if lowest is None:
                 failures.append(f"sensitivity at {corner}, {frequency:.2f} GHz: no division up to "
                                 f"{max(power for power, _ in points):.1f} dBm")
