@@ -46,13 +46,14 @@ Pins
      - LO at 2.39 GHz, -10 dBm available from 100 ohm differential, AC-coupled inside
    * - ifp, ifn
      - output
-     - 10 MHz differential IF, 2 pF on each pin
+     - 10 MHz differential IF, 2 pF on each pin. In power-down the IF followers stay connected to
+       vdd, so the power-down current holds only with no DC path from ifp and ifn (the 2 pF load)
    * - pd
      - input
      - power-down, CMOS level, high is off
    * - iref
      - input
-     - 20 uA reference current into the pin (16 to 24 uA), kept on in power-down
+     - 20 uA reference current into the pin (16 to 20 uA), kept on in power-down
 
 Operating conditions
 --------------------
@@ -69,9 +70,11 @@ Operating conditions
    * - LO
      - -10 dBm available from 100 ohm differential (gain against LO power is plotted below)
    * - reference current
-     - 20 uA, 16 to 24 uA
+     - 20 uA, 16 to 20 uA. At 24 uA, with ss devices at 1.7 V and 85 C and res and cap high, the
+       conversion gain fails the specification's 8 dB, because the LO stage's pair leaves saturation.
    * - IF load
-     - 2 pF on each output
+     - 2 pF on each output. In power-down the IF followers stay connected to vdd, so the power-down
+       current holds only with no DC path from ifp and ifn (the 2 pF load).
 
 The sign-off corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, res and cap high), ff (1.9 V, 85 C,
 res and cap low), ss_hot (ss devices, 1.7 V, 85 C, res low and cap high) and ff_hot_reshigh (ff

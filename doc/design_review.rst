@@ -232,7 +232,7 @@ Review of the first cut's CI run
      - At iref 26 uA the IF nodes settled at 0.19 V with the loop railed; at 24 uA the control line
        sat at 1.60 to 1.79 V.
      - The tail and transconductor replicas copy the devices above them instead of resistor drops
-       (design notes, "Bias replicas ran out of range as iref rose"). The README gives 16 to 24 uA.
+       (design notes, "Bias replicas ran out of range as iref rose").
      - Crossings at 16 and 24 uA at tt, ss, ff and ss_hot (``make crossings``, doc/crossings.rst).
 
 Review of the model
@@ -374,8 +374,9 @@ with estimated wire loads.
 Review of the release
 ---------------------
 
-These came from a clean clone of the release used as a new user would, its CI run, and two-tone
-runs of the extracted core at other spacings.
+These came from a clean clone of the release used as a new user would, its CI run, two-tone
+runs of the extracted core at other spacings, and runs of the extracted macro outside the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +408,12 @@ runs of the extracted core at other spacings.
        output impedance at 10 MHz with the LO at rest, on the extracted macro; ``make ports``
        writes them into the datasheet at every corner.
      - ``make ports`` (doc/datasheet_ports.rst).
+   * - E4
+     - medium
+     - The gain fails at 24 uA with ss devices, 1.7 V, 85 C, res high. In power-down an IF pin's DC
+       load draws current.
+     - The range stops at 20 uA, and both are stated.
+     - Read, not run.
 
 Helpers' finds while drawing the leaves
 ---------------------------------------

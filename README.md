@@ -128,9 +128,9 @@ vss on metal 4 straps that cross the whole macro over the core's bands without m
 | vdd, vss | supply | 1.7 to 1.9 V, metal 4 straps |
 | rfp, rfn | input | RF, 2.40 GHz, AC-coupled inside |
 | lop, lon | input | LO, 2.39 GHz, -10 dBm available from 100 ohm differential, AC-coupled inside |
-| ifp, ifn | output | 10 MHz differential IF, drives 2 pF on each pin |
+| ifp, ifn | output | 10 MHz differential IF, drives 2 pF on each pin. In power-down the IF followers stay connected to vdd, so the power-down current holds only with no DC path from ifp and ifn (the 2 pF load) |
 | pd | input | power-down, CMOS level, high is off |
-| iref | input | 20 uA reference current into the pin (16 to 24 uA), kept on in power-down |
+| iref | input | 20 uA reference current into the pin (16 to 20 uA), kept on in power-down |
 
 ## Views for the integrator
 
@@ -164,7 +164,9 @@ stays in `signoff/pending` as a tool row.
 The noise figure is an estimate from `.noise` at the balanced switching point, because ngspice has
 no periodic noise analysis, and it gates nothing. The crossings of the specification's ranges that
 the corners leave out, and iref at 16 and 24 uA, are recorded in `doc/crossings.rst` (`make
-crossings`, 80 runs on the extracted macro and 16 of fm_iq's lodiv); none misses a row.
+crossings`, 80 runs on the extracted macro and 16 of fm_iq's lodiv); none misses a row. They leave
+out iref at 24 uA with ss devices at 1.7 V, 85 C and res and cap high, which fails the gain row, so
+the single mixer's reference range stops at 20 uA.
 
 ## The I/Q pair (fm_iq)
 
