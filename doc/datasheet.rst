@@ -46,8 +46,7 @@ Pins
      - LO at 2.39 GHz, -10 dBm available from 100 ohm differential, AC-coupled inside
    * - ifp, ifn
      - output
-     - 10 MHz differential IF, 2 pF on each pin. In power-down the IF followers stay connected to
-       vdd, so the power-down current holds only with no DC path from ifp and ifn (the 2 pF load)
+     - 10 MHz differential IF, 2 pF on each pin and no DC path in power-down (see the IF load below)
    * - pd
      - input
      - power-down, CMOS level, high is off

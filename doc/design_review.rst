@@ -410,10 +410,10 @@ crossings.
      - ``make ports`` (doc/datasheet_ports.rst).
    * - E4
      - medium
-     - The gain fails at 24 uA with ss devices, 1.7 V, 85 C, res high. In power-down an IF pin's DC
-       load draws current.
-     - The range stops at 20 uA, and both are stated.
-     - Read, not run.
+     - The gain fails at 24 uA with ss devices, 1.7 V, 85 C, res high. An IF pin's DC load breaks
+       power-down.
+     - The range stops at 20 uA. Both are stated.
+     - 16 uA crossings, 24 uA not run.
 
 Helpers' finds while drawing the leaves
 ---------------------------------------
